@@ -1,0 +1,1 @@
+"""jatrace: LSG bipolar cells for IHP SG13G2."""

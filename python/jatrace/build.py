@@ -1,0 +1,38 @@
+"""Build the layout, LEF and layout report of each cell: python -m jatrace.build CELL ..."""
+
+import argparse
+import json
+import os
+import sys
+
+from . import lef
+from .cells import GENERATORS
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="jatrace.build")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--out", default="build")
+    args = parser.parse_args(argv)
+
+    unknown = [name for name in args.cells if name not in GENERATORS]
+    if unknown:
+        parser.error(f"no generator for {' '.join(unknown)}")
+
+    for sub in ("gds", "lef", "layout"):
+        os.makedirs(os.path.join(args.out, sub), exist_ok=True)
+    for name in args.cells:
+        cell, report = GENERATORS[name]()
+        cell.write(os.path.join(args.out, "gds", f"{name}.gds"))
+        with open(os.path.join(args.out, "lef", f"{name}.lef"), "w") as handle:
+            handle.write(lef.from_cell(cell))
+        with open(os.path.join(args.out, "layout", f"{name}.json"), "w") as handle:
+            json.dump(report, handle, indent=1)
+            handle.write("\n")
+        print(f"{name}: {report['width_um']} um wide, {report['area_um2']} um2, "
+              f"npn13G2 pitch {report['npn_pitch_um']} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,129 @@
+"""Layout of jt_tff_1, the LSG master-slave toggle flip-flop."""
+
+from .. import tech
+from ..layout import Cell, new_device
+
+NPN_PITCH = 5.8             # substrate ties of neighbours overlap (npnG2.f)
+NPN_Y = 3.4                 # ring bottom under the VEE rail
+EDGE = 3.6                  # first emitter from the cell edge
+TRANS_HALF = 2.45           # TRANS half width of npn13G2
+POLY_TO_TRANS = 1.45         # npnG2.d1, d2 and EXTB.c against the ring pSD
+RES_PITCH = 1.44
+RES_WIDTH = 0.5
+
+# npn13G2 terminals, relative to the emitter centre
+BASE_Y = -1.14
+COLLECTOR_Y = 1.13
+EMITTER_PAD_Y = (-0.785, 0.77)
+BASE_X = -1.6
+EMITTER_X = -0.75
+COLLECTOR_X = 0.5
+PIN_X = 2.4
+
+# rppd terminals, relative to the PCell origin
+HEAD_LOW = -0.28
+HEAD_HIGH = 0.28            # above the body
+HEAD_M1 = (0.02, 0.48)
+
+# NETLIST  (name, collector, base, emitter)
+MASTER = [("Q1", "MN", "QN", "MDE"), ("Q2", "M", "Q", "MDE"), ("Q5", "MDE", "CLKN", "ME"),
+          ("Q6", "MHE", "CLK", "ME"), ("Q3", "MN", "M", "MHE"), ("Q4", "M", "MN", "MHE")]
+SLAVE = [("Q7", "QN", "M", "SDE"), ("Q8", "Q", "MN", "SDE"), ("Q11", "SDE", "CLK", "SE"),
+         ("Q12", "SHE", "CLKN", "SE"), ("Q9", "QN", "Q", "SHE"), ("Q10", "Q", "QN", "SHE")]
+# (name, low end, high end, length, origin y); a rail end is drawn in Metal1 to the rail
+RESISTORS = [("R3", "VEE", "ME", "4.55u", 3.0), ("R4", "MDE", "MHE", "8u", 1.65),
+             ("R1", "M", "VCC", "5.55u", 3.0), ("R2", "MN", "VCC", "5.55u", 3.0),
+             ("R5", "Q", "VCC", "5.55u", 3.0), ("R6", "QN", "VCC", "5.55u", 3.0),
+             ("R8", "SDE", "SHE", "8u", 1.65), ("R7", "VEE", "SE", "4.55u", 3.0)]
+
+TRUNKS = {"ME": 2.9, "SE": 2.9, "CLK": 3.45, "CLKN": 4.0,
+          "M": 5.0, "MN": 5.55, "Q": 6.1, "QN": 6.65,
+          "MDE": 7.2, "SDE": 7.2, "MHE": 8.2, "SHE": 8.2}
+PINS = {"CLKN": "Q5", "CLK": "Q6", "QN": "Q12", "Q": "Q9"}
+PIN_SPAN = (2.2, 9.2)
+
+
+def floorplan():
+    """x of every emitter and resistor, and the cell width."""
+    xs = {}
+    x = EDGE
+    for name, *_ in MASTER:
+        xs[name] = x
+        x += NPN_PITCH
+    x = x - NPN_PITCH + TRANS_HALF + POLY_TO_TRANS
+    for name, *_ in RESISTORS:
+        xs[name] = x
+        x += RES_PITCH
+    x = x - RES_PITCH + RES_WIDTH + POLY_TO_TRANS + TRANS_HALF
+    for name, *_ in SLAVE:
+        xs[name] = x
+        x += NPN_PITCH
+    width = tech.snap_up(x - NPN_PITCH + EDGE)
+    return xs, width
+
+
+def build():
+    xs, width = floorplan()
+    cell = Cell("jt_tff_1", width)
+    cell.frame()
+    npn = new_device(cell, "npn13G2", nx=1)
+    terminals = []
+
+    # TRANSISTORS
+    for name, collector, base, emitter in MASTER + SLAVE:
+        x = xs[name]
+        cell.place(npn, x, NPN_Y)
+        cell.box("Metal1", x + BASE_X - 0.2, NPN_Y + BASE_Y - 0.16, x - 0.9, NPN_Y + BASE_Y + 0.16)
+        cell.via("Metal1", x + BASE_X, NPN_Y + BASE_Y, lower_pad=0)
+        cell.via("Metal1", x + COLLECTOR_X, NPN_Y + COLLECTOR_Y, lower_pad=0)
+        terminals += [(base, x + BASE_X, NPN_Y + BASE_Y),
+                      (collector, x + COLLECTOR_X, NPN_Y + COLLECTOR_Y)]
+        if TRUNKS[emitter] < NPN_Y + EMITTER_PAD_Y[1]:
+            terminals.append((emitter, x, TRUNKS[emitter]))
+        else:
+            terminals.append((emitter, x + EMITTER_X, NPN_Y))
+
+    # RESISTORS
+    for name, low, high, length, y0 in RESISTORS:
+        x = xs[name]
+        device = new_device(cell, "rppd", w="0.5u", l=length)
+        cell.place(device, x, y0)
+        top = y0 + float(length[:-1])
+        centre = x + RES_WIDTH / 2
+        for net, y in ((low, y0 + HEAD_LOW), (high, top + HEAD_HIGH)):
+            if net in tech.RAILS:
+                rail = tech.RAILS[net][0]
+                edge = rail.y1 if net == "VEE" else rail.y0
+                cell.box("Metal1", x + HEAD_M1[0], min(y, edge), x + HEAD_M1[1], max(y, edge))
+            else:
+                cell.via("Metal1", centre, y, lower_pad=0)
+                terminals.append((net, centre, y))
+
+    # SUBSTRATE TIES under the VEE rail
+    tie = new_device(cell, "ptap1", w="0.78u", l="0.78u")
+    for name in ("R3", "R7"):
+        cell.place(tie, xs[name] - 0.14, tech.VEE_M1.y0 + 0.11)
+
+    # TRUNKS AND STUBS
+    spans = {}
+    for net, x, y in terminals:
+        trunk = TRUNKS[net]
+        cell.vwire("Metal2", x, y, trunk)
+        cell.via("Metal2", x, trunk)
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+
+    # PINS on the 0.48 um grid, joined to their trunks
+    for net, beside in PINS.items():
+        x = round((xs[beside] + PIN_X) / tech.WIDTH_GRID) * tech.WIDTH_GRID
+        cell.pin(net, "Metal2", x - tech.WIRE / 2, PIN_SPAN[0], x + tech.WIRE / 2, PIN_SPAN[1],
+                 direction="OUTPUT" if net.startswith("Q") else "INPUT")
+        cell.via("Metal2", x, TRUNKS[net])
+        low, high = spans[net]
+        spans[net] = (min(low, x), max(high, x))
+
+    for net, (low, high) in spans.items():
+        cell.hwire("Metal3", TRUNKS[net], low, high)
+
+    npn_pitch = NPN_PITCH
+    return cell, {"width_um": width, "area_um2": round(cell.area, 3), "npn_pitch_um": npn_pitch}

@@ -1,0 +1,99 @@
+"""Placement of the kit's SG13_dev PCells with checked parameters."""
+
+import os
+import re
+import sys
+
+import klayout.db as db
+
+LIBRARY = "SG13_dev"
+
+# parameter limits from the kit's PCell code and layout rules
+NPN_LE = "0.9u"             # npn13G2.a fixes the emitter length
+NPN_WE = "0.07u"
+NPN_NX = range(1, 11)
+RPPD_MIN_W = 0.5
+RPPD_MIN_L = 0.5
+PTAP_MIN = 0.78
+CMIM_MIN = 1.14
+
+
+class PCellError(ValueError):
+    pass
+
+
+def load_library():
+    """Load SG13_dev from $PDK_ROOT, the way the kit's autorun macro does."""
+    if db.Library.library_by_name(LIBRARY) is not None:
+        return
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise PCellError("PDK_ROOT is not set")
+    python = os.path.join(root, "ihp-sg13g2", "libs.tech", "klayout", "python")
+    if not os.path.isdir(python):
+        raise PCellError(f"no ihp-sg13g2 KLayout library under {root}")
+    for path in (python, os.path.join(python, "pycell4klayout-api", "source", "python")):
+        if path not in sys.path:
+            sys.path.append(path)
+    import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+    if db.Library.library_by_name(LIBRARY) is None:
+        raise PCellError(f"{LIBRARY} did not register")
+
+
+def microns(text):
+    """'0.9u' -> 0.9; anything else is refused."""
+    if not isinstance(text, str):
+        raise PCellError(f"length {text!r} must be a string such as '0.5u'")
+    match = re.fullmatch(r"\s*([0-9]*\.?[0-9]+)\s*u\s*", text)
+    if not match:
+        raise PCellError(f"length {text!r} is not in microns, such as '0.5u'")
+    return float(match.group(1))
+
+
+def _variant(layout, name, params):
+    load_library()
+    cell = layout.create_cell(name, LIBRARY, params)
+    if cell is None:
+        raise PCellError(f"{LIBRARY} has no PCell {name}")
+    return cell
+
+
+def npn13g2(layout, nx=1):
+    if not isinstance(nx, int) or nx not in NPN_NX:
+        raise PCellError(f"npn13G2 Nx={nx!r} is outside 1 to 10")
+    return _variant(layout, "npn13G2", {"Nx": nx, "le": NPN_LE, "we": NPN_WE})
+
+
+def rppd(layout, w, l):
+    width, length = microns(w), microns(l)
+    if width < RPPD_MIN_W or length < RPPD_MIN_L:
+        raise PCellError(f"rppd w={w} l={l} is under the {RPPD_MIN_W} um minimum")
+    if abs(round(length / 0.005) * 0.005 - length) > 1e-9:
+        raise PCellError(f"rppd l={l} is off the 5 nm grid")
+    return _variant(layout, "rppd", {"w": w, "l": l, "b": 0, "ps": "0.18u"})
+
+
+def ptap1(layout, w, l):
+    width, length = microns(w), microns(l)
+    if width < PTAP_MIN or length < PTAP_MIN:
+        raise PCellError(f"ptap1 w={w} l={l} is under the {PTAP_MIN} um minimum")
+    return _variant(layout, "ptap1", {"w": w, "l": l, "Calculate": "w,l,A"})
+
+
+def cap_cmim(layout, w, l):
+    width, length = microns(w), microns(l)
+    if width < CMIM_MIN or length < CMIM_MIN:
+        raise PCellError(f"cmim w={w} l={l} is under the {CMIM_MIN} um minimum")
+    return _variant(layout, "cmim", {"w": w, "l": l, "Calculate": "w&l"})
+
+
+def rppd_ohms(cell):
+    """Nominal resistance that the PCell writes on its label."""
+    text_layer = cell.layout().find_layer(63, 0)
+    if text_layer is not None:
+        for shape in cell.each_shape(text_layer):
+            if shape.is_text():
+                match = re.search(r"r=([0-9.eE+-]+)", shape.text_string)
+                if match:
+                    return float(match.group(1))
+    raise PCellError(f"{cell.name} carries no resistance label")
