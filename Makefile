@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PYTHONPATH := $(CURDIR)/python
 
-CELLS := jt_tff_1
+CELLS := jt_tff_1 jt_tff_1_pair
 CONFIG := signoff/jatrace.toml
 
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -16,7 +16,7 @@ all: views extract
 
 views: $(GDS)
 
-build/gds/%.gds: python/jatrace/cells/%.py $(GENERATOR)
+build/gds/%.gds: $(GENERATOR)
 	$(PYTHON) -m jatrace.build $*
 
 extract: $(EXTRACTED)

@@ -1,0 +1,39 @@
+import pytest
+
+from jatrace import tech
+from jatrace.cells import jt_tff_1
+from jatrace.layout import Cell
+
+
+def test_flip_flop_floorplan():
+    xs, width = jt_tff_1.floorplan()
+    assert tech.on_grid(width, tech.WIDTH_GRID)
+    emitters = sorted(xs[name] for name, *_ in jt_tff_1.MASTER + jt_tff_1.SLAVE)
+    assert emitters[0] - 3.35 >= 0 and emitters[-1] + 3.35 <= width
+    master = [xs[name] for name, *_ in jt_tff_1.MASTER]
+    assert all(b - a == pytest.approx(jt_tff_1.NPN_PITCH) for a, b in zip(master, master[1:]))
+
+
+def test_every_net_has_one_trunk_height():
+    nets = {net for _, *terminals in jt_tff_1.MASTER + jt_tff_1.SLAVE for net in terminals}
+    nets |= {net for _, low, high, *_ in jt_tff_1.RESISTORS for net in (low, high)}
+    assert nets - set(tech.RAILS) == set(jt_tff_1.TRUNKS)
+
+
+def test_trunks_clear_the_bias_tracks():
+    for y in jt_tff_1.TRUNKS.values():
+        assert y - tech.WIRE / 2 - tech.VCS_TRACK.y1 >= tech.MIN_SPACE["Metal3"]
+        assert tech.VBB_TRACK.y0 - y - tech.WIRE / 2 >= tech.MIN_SPACE["Metal3"]
+
+
+def test_stacks_at_most_ten_microns_apart():
+    cell = Cell("probe", 84.0)
+    xs = cell.stack_positions()
+    gaps = [b - a for a, b in zip(xs, xs[1:])] + [xs[0] + cell.width - xs[-1]]
+    assert max(gaps) <= tech.STACK_SPACING
+
+
+@pytest.mark.parametrize("width", [0, 84.1, -0.48])
+def test_width_off_grid_is_refused(width):
+    with pytest.raises(ValueError):
+        Cell("probe", width)

@@ -1,0 +1,54 @@
+import pytest
+
+from jatrace import tech
+
+
+def test_rails_and_tracks_inside_the_pitch():
+    for band in [tech.VEE_M1, tech.VEE_M5, tech.VCC_M1, tech.VCC_M5, tech.VCS_TRACK, tech.VBB_TRACK]:
+        assert 0 <= band.y0 < band.y1 <= tech.PITCH
+
+
+def test_rails_sit_on_the_cell_edges():
+    assert tech.VEE_M1.y0 == 0 and tech.VEE_M5.y0 == 0
+    assert tech.VCC_M1.y1 == tech.PITCH and tech.VCC_M5.y1 == tech.PITCH
+
+
+def test_tracks_clear_the_metal1_rails_and_each_other():
+    assert tech.VCS_TRACK.y0 > tech.VEE_M1.y1
+    assert tech.VBB_TRACK.y1 < tech.VCC_M1.y0
+    assert tech.VBB_TRACK.y0 - tech.VCS_TRACK.y1 > tech.MIN_SPACE["Metal3"]
+
+
+def test_track_widths_and_centres():
+    assert tech.VCS_TRACK.width == pytest.approx(0.30)
+    assert tech.VBB_TRACK.width == pytest.approx(0.30)
+    assert tech.VCS_TRACK.centre == pytest.approx(1.47)
+    assert tech.VBB_TRACK.centre == pytest.approx(9.87)
+
+
+def test_everything_on_the_manufacturing_grid():
+    values = [tech.PITCH, tech.WIDTH_GRID, tech.WIRE, tech.TRUNK_PITCH]
+    for band in [tech.VEE_M1, tech.VEE_M5, tech.VCC_M1, tech.VCC_M5, tech.VCS_TRACK, tech.VBB_TRACK]:
+        values += [band.y0, band.y1]
+    assert all(tech.on_grid(value) for value in values)
+
+
+def test_pitch_is_three_coresite_rows():
+    assert tech.PITCH == pytest.approx(3 * 3.78)
+
+
+def test_snap_up_to_the_width_grid():
+    assert tech.snap_up(0.48) == pytest.approx(0.48)
+    assert tech.snap_up(0.481) == pytest.approx(0.96)
+    assert tech.snap_up(83.5) == pytest.approx(83.52)
+
+
+def test_stack_pads_stay_inside_the_metal1_rail():
+    for m1, _ in tech.RAILS.values():
+        pad = m1.width - 2 * tech.STACK_MARGIN
+        assert pad >= 2 * tech.VIA_SIZE + tech.VIA_SPACE + 2 * tech.VIA_ENCLOSURE_END
+
+
+def test_unknown_layer_is_refused():
+    with pytest.raises(KeyError):
+        tech.layer("Metal9")

@@ -1,0 +1,59 @@
+# jatrace
+
+jatrace is a small bipolar cell library for IHP SG13G2, built on the low-voltage series-gate (LSG) technique of "A Voltage Compensated Series-Gate Bipolar Circuit Operating at Sub-2 V" (Sato et al.). Its first product is a fast hit counter placed in front of CMOS pixel logic made of sg13g2_stdcell. Every cell is drawn by our own klayout.db generators from the kit's SG13_dev PCells, is characterised on its extracted netlist, and tiles on one 11.34 µm pitch.
+
+## Supply and levels
+
+The bipolar part runs between a positive VCC and the common ground, which is also the substrate and the CMOS VSS.
+
+| net | nominal | range |
+|---|---|---|
+| VEE | 0 V | substrate, the same net as VSS |
+| VCC | 2.0 V | 1.8 to 2.1 V |
+| VDD | 1.2 V | 1.08 to 1.32 V (sg13g2_stdcell supply) |
+
+| signal | high | low |
+|---|---|---|
+| LCML logic (Q, QN, OR/NOR outputs, VTB inputs) | VCC | VCC − 0.30 V |
+| VBB | VCC − 0.15 V | |
+| VCS | VEE + Vbe + 0.25 V | |
+| VTB output (clock, converter drive) | VCS | VCS − 0.23 V |
+
+Each gate switches 100 µA, set by VRE = 0.25 V on an rppd emitter resistor of 2.5 kΩ, into rppd loads of 3 kΩ. doc/supply.rst gives the headroom and breakdown figures.
+
+## Cells
+
+| cell | function | signal pins | state |
+|---|---|---|---|
+| jt_tff_1 | LSG master-slave toggle flip-flop, toggles on the rising edge of CLK | CLK, CLKN (VTB levels); Q, QN (LCML) | layout, schematic, LEF, Verilog; Liberty not yet |
+| jt_ref_1 | reference generator | VBB, VCS (outputs) | planned |
+| jt_vtb_1 | VEE-traced buffer, the clock driver | A, AN; Y, YN | planned |
+| jt_or3_1 | LCML 3-input OR/NOR | A, B, C; Y, YN | planned |
+| jt_cml2cmos_1 | CML-to-CMOS converter, CML side | A, AN; P, N | planned |
+| jt_cml2cmos_out_1 | CML-to-CMOS converter, CoreSite output cell | P, N; Y | planned |
+| jt_cnt4_1 | tiled 4-bit counter | A, B, C; P0 to P3, N0 to N3 | planned |
+
+Every CML cell is a LEF CLASS BLOCK 11.34 µm high and a multiple of 0.48 µm wide, with VEE on Metal1 (y = 0 to 1.0 µm) and Metal5 (0 to 2.0 µm), VCC on Metal1 (10.34 to 11.34 µm) and Metal5 (9.34 to 11.34 µm), via stacks at most 10 µm apart, and the VCS and VBB tracks on Metal3 at y = 1.47 and 9.87 µm, all from edge to edge. Signal pins are on Metal2 on the 0.48 µm grid. doc/cells.rst describes each cell.
+
+| cell | width | area | npn13G2 pitch |
+|---|---|---|---|
+| jt_tff_1 | 84.0 µm | 952.6 µm² | 5.8 µm |
+
+The area is the one that `make` reports and that `signoff run` prints as jt_tff_1.area_um2.
+
+## Build and check
+
+    make          # layouts, LEF and extracted netlists in build/
+    make check    # unit tests, then signoff run signoff/jatrace.toml
+
+The project needs the IHP SG13G2 kit in $PDK_ROOT, KLayout with its Python module ($PYTHON_EXE), ngspice, Magic, Netgen and the `signoff` command, which is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is a row of signoff/pending, the list of what is not built or not met yet, which every run prints. `.ci/run` installs the packages that the build uses and then runs both commands.
+
+| folder | contents |
+|---|---|
+| cells/ | schematics, written apart from the layouts |
+| python/jatrace/ | layout generators, LEF writer, bench helpers |
+| lef/, verilog/ | committed views, compared with the rebuilt ones by signoff |
+| benches/ | testbenches of the spec rows |
+| signoff/ | configuration, the locked limits and the pending list |
+| tests/ | unit tests of our own code |
+| doc/ | engineering notes |
