@@ -16,7 +16,7 @@ def test_flip_flop_floorplan():
 
 def test_every_net_has_one_trunk_height():
     nets = {net for _, *terminals in jt_tff_1.MASTER + jt_tff_1.SLAVE for net in terminals}
-    nets |= {net for _, low, high, *_ in jt_tff_1.RESISTORS for net in (low, high)}
+    nets |= {net for _, _, low, high, *_ in jt_tff_1.RESISTORS for net in (low, high)}
     assert nets - set(tech.RAILS) == set(jt_tff_1.TRUNKS)
 
 

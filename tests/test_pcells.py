@@ -22,8 +22,8 @@ def test_npn_multiplier_out_of_range(layout, nx):
 
 
 def test_rppd_length_sets_the_resistance(layout):
-    short = pcells.rppd_ohms(pcells.rppd(layout, "0.5u", "4.55u"))
-    long = pcells.rppd_ohms(pcells.rppd(layout, "0.5u", "5.55u"))
+    short = pcells.resistor_ohms(pcells.rppd(layout, "0.5u", "4.55u"))
+    long = pcells.resistor_ohms(pcells.rppd(layout, "0.5u", "5.55u"))
     assert long - short == pytest.approx(250 * 1.0 / 0.5, rel=0.05)  # 250 ohm/sq, weff a little under w
 
 
@@ -37,6 +37,16 @@ def test_rppd_under_minimum(layout, w, l):
 def test_garbled_length(layout, text):
     with pytest.raises(pcells.PCellError):
         pcells.rppd(layout, "0.5u", text)
+
+
+def test_rhigh_is_about_1300_ohm_per_square(layout):
+    ohms = pcells.resistor_ohms(pcells.rhigh(layout, "0.5u", "8u"))
+    assert ohms == pytest.approx(1300 * 16, rel=0.2)
+
+
+def test_rhigh_under_minimum(layout):
+    with pytest.raises(pcells.PCellError):
+        pcells.rhigh(layout, "0.5u", "0.9u")
 
 
 def test_rppd_off_grid(layout):

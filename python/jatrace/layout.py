@@ -110,6 +110,6 @@ class Cell:
 
 
 def new_device(cell, kind, **params):
-    makers = {"npn13G2": pcells.npn13g2, "rppd": pcells.rppd, "ptap1": pcells.ptap1,
-              "cmim": pcells.cap_cmim}
+    makers = {"npn13G2": pcells.npn13g2, "rppd": pcells.rppd, "rhigh": pcells.rhigh,
+              "ptap1": pcells.ptap1, "cmim": pcells.cap_cmim}
     return makers[kind](cell.layout, **params)

@@ -14,6 +14,8 @@ NPN_WE = "0.07u"
 NPN_NX = range(1, 11)
 RPPD_MIN_W = 0.5
 RPPD_MIN_L = 0.5
+RHIGH_MIN_W = 0.5
+RHIGH_MIN_L = 0.96
 PTAP_MIN = 0.78
 CMIM_MIN = 1.14
 
@@ -64,13 +66,22 @@ def npn13g2(layout, nx=1):
     return _variant(layout, "npn13G2", {"Nx": nx, "le": NPN_LE, "we": NPN_WE})
 
 
-def rppd(layout, w, l):
+def _resistor(layout, kind, w, l, min_w, min_l):
     width, length = microns(w), microns(l)
-    if width < RPPD_MIN_W or length < RPPD_MIN_L:
-        raise PCellError(f"rppd w={w} l={l} is under the {RPPD_MIN_W} um minimum")
-    if abs(round(length / 0.005) * 0.005 - length) > 1e-9:
-        raise PCellError(f"rppd l={l} is off the 5 nm grid")
-    return _variant(layout, "rppd", {"w": w, "l": l, "b": 0, "ps": "0.18u"})
+    if width < min_w or length < min_l:
+        raise PCellError(f"{kind} w={w} l={l} is under the {min_w} x {min_l} um minimum")
+    for value in (width, length):
+        if abs(round(value / 0.005) * 0.005 - value) > 1e-9:
+            raise PCellError(f"{kind} w={w} l={l} is off the 5 nm grid")
+    return _variant(layout, kind, {"w": w, "l": l, "b": 0, "ps": "0.18u"})
+
+
+def rppd(layout, w, l):
+    return _resistor(layout, "rppd", w, l, RPPD_MIN_W, RPPD_MIN_L)
+
+
+def rhigh(layout, w, l):
+    return _resistor(layout, "rhigh", w, l, RHIGH_MIN_W, RHIGH_MIN_L)
 
 
 def ptap1(layout, w, l):
@@ -87,7 +98,7 @@ def cap_cmim(layout, w, l):
     return _variant(layout, "cmim", {"w": w, "l": l, "Calculate": "w&l"})
 
 
-def rppd_ohms(cell):
+def resistor_ohms(cell):
     """Nominal resistance that the PCell writes on its label."""
     text_layer = cell.layout().find_layer(63, 0)
     if text_layer is not None:

@@ -30,11 +30,13 @@ MASTER = [("Q1", "MN", "QN", "MDE"), ("Q2", "M", "Q", "MDE"), ("Q5", "MDE", "CLK
           ("Q6", "MHE", "CLK", "ME"), ("Q3", "MN", "M", "MHE"), ("Q4", "M", "MN", "MHE")]
 SLAVE = [("Q7", "QN", "M", "SDE"), ("Q8", "Q", "MN", "SDE"), ("Q11", "SDE", "CLK", "SE"),
          ("Q12", "SHE", "CLKN", "SE"), ("Q9", "QN", "Q", "SHE"), ("Q10", "Q", "QN", "SHE")]
-# (name, low end, high end, length, origin y); a rail end is drawn in Metal1 to the rail
-RESISTORS = [("R3", "VEE", "ME", "4.55u", 3.0), ("R4", "MDE", "MHE", "8u", 1.65),
-             ("R1", "M", "VCC", "5.55u", 3.0), ("R2", "MN", "VCC", "5.55u", 3.0),
-             ("R5", "Q", "VCC", "5.55u", 3.0), ("R6", "QN", "VCC", "5.55u", 3.0),
-             ("R8", "SDE", "SHE", "8u", 1.65), ("R7", "VEE", "SE", "4.55u", 3.0)]
+# (name, kind, low end, high end, length, origin y); a rail end is drawn in Metal1 to the rail.
+# The keep-alive R4 and R8 is rhigh because about 24 kOhm keeps the held swing: with 4.2 kOhm
+# of rppd the holding latch kept only 21 mV at ss, as its data input always opposes it.
+RESISTORS = [("R3", "rppd", "VEE", "ME", "4.55u", 3.0), ("R4", "rhigh", "MDE", "MHE", "8u", 1.65),
+             ("R1", "rppd", "M", "VCC", "5.55u", 3.0), ("R2", "rppd", "MN", "VCC", "5.55u", 3.0),
+             ("R5", "rppd", "Q", "VCC", "5.55u", 3.0), ("R6", "rppd", "QN", "VCC", "5.55u", 3.0),
+             ("R8", "rhigh", "SDE", "SHE", "8u", 1.65), ("R7", "rppd", "VEE", "SE", "4.55u", 3.0)]
 
 TRUNKS = {"ME": 2.9, "SE": 2.9, "CLK": 3.45, "CLKN": 4.0,
           "M": 5.0, "MN": 5.55, "Q": 6.1, "QN": 6.65,
@@ -84,9 +86,9 @@ def build():
             terminals.append((emitter, x + EMITTER_X, NPN_Y))
 
     # RESISTORS
-    for name, low, high, length, y0 in RESISTORS:
+    for name, kind, low, high, length, y0 in RESISTORS:
         x = xs[name]
-        device = new_device(cell, "rppd", w="0.5u", l=length)
+        device = new_device(cell, kind, w="0.5u", l=length)
         cell.place(device, x, y0)
         top = y0 + float(length[:-1])
         centre = x + RES_WIDTH / 2
