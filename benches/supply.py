@@ -1,0 +1,104 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from jatrace.headroom import margin, read_printed, settled, stack, worst
+
+DECK = """* jt_tff_1 with a static clock at the corner's vcs levels
+.include "{header}"
+.include "{netlist}"
+
+* SUPPLY
+vcc vcc 0 {{vdd}}
+
+* CLOCK HIGH: master holds, slave transparent
+vclk_high clk_high 0 {{vcs}}
+vclkn_high clkn_high 0 {{vcs - 0.23}}
+xhigh clk_high clkn_high q_high qn_high vcc 0 jt_tff_1
+
+* CLOCK LOW: master transparent, slave holds
+vclk_low clk_low 0 {{vcs - 0.23}}
+vclkn_low clkn_low 0 {{vcs}}
+xlow clk_low clkn_low q_low qn_low vcc 0 jt_tff_1
+
+* PRESET STATE
+.ic v(xhigh.m)={{vdd - 0.3}} v(xhigh.mn)={{vdd}} v(q_high)={{vdd - 0.3}} v(qn_high)={{vdd}}
+.ic v(xlow.m)={{vdd}} v(xlow.mn)={{vdd - 0.3}} v(q_low)={{vdd - 0.3}} v(qn_low)={{vdd}}
+
+.control
+set num_threads=1
+tran 50p 20n
+let last = length(time) - 1
+let early = floor(length(time) / 2)
+print time[early] time[last]
+print {late}
+print {early}
+.endc
+.end
+"""
+
+# CONDUCTING PATHS
+# (name, upper pair bases, upper common node, clock base, emitter node)
+PATHS = [
+    ("master hold", ("xhigh.m", "xhigh.mn"), "xhigh.mhe", "clk_high", "xhigh.me"),
+    ("slave data", ("xhigh.m", "xhigh.mn"), "xhigh.sde", "clk_high", "xhigh.se"),
+    ("master data", ("q_low", "qn_low"), "xlow.mde", "clkn_low", "xlow.me"),
+    ("slave hold", ("q_low", "qn_low"), "xlow.she", "clkn_low", "xlow.se"),
+]
+FAILURES = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.IGNORECASE | re.MULTILINE)
+EARLIEST = 5e-9             # least time of the first sample
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    nodes = sorted({name for _, bases, *others in PATHS for name in (*bases, *others)})
+
+    # A plain .op is not used. At 125 C its direct solve stops on a NaN in the npn13G2
+    # self-heating, and gmin stepping then lands on the balanced point of the holding latch.
+    # Only the settled end state is read, so the settling run takes a 50 ps step.
+    deck = folder / "supply.sp"
+    deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                                late=" ".join(f"v({node})[last]" for node in nodes),
+                                early=" ".join(f"v({node})[early]" for node in nodes)))
+
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "supply.log").write_text(log)
+    if done.returncode != 0:
+        raise RuntimeError(f"ngspice exited with {done.returncode}; see {folder / 'supply.log'}")
+    if failure := FAILURES.search(log):
+        raise RuntimeError(f"ngspice: {failure[0].strip()}; see {folder / 'supply.log'}")
+
+    times = read_printed(log, ["time[early]"])
+    if times["time[early]"] < EARLIEST:
+        raise RuntimeError(f"the first sample is at {times['time[early]']:.3g} s, too early to judge settling")
+    late = read_printed(log, [f"v({node})[last]" for node in nodes])
+    early = read_printed(log, [f"v({node})[early]" for node in nodes])
+    volts = settled({node: early[f"v({node})[early]"] for node in nodes}, {node: late[f"v({node})[last]"] for node in nodes})
+
+    stacks = [stack(name, [volts[base] for base in bases], volts[upper], volts[clock], volts[emitter])
+              for name, bases, upper, clock, emitter in PATHS]
+    chosen = worst(stacks)
+
+    print(f"vbe_upper_mv = {1000 * chosen.vbe_upper:.2f}")
+    print(f"vbe_clock_mv = {1000 * chosen.vbe_clock:.2f}")
+    print(f"vre_mv = {1000 * chosen.vre:.2f}")
+    print(f"eq2_v = {chosen.eq2():.4f}")
+    print(f"eq2_differential_v = {chosen.eq2(0):.4f}")
+    print(f"floor_margin_mv = {1000 * margin(chosen.eq2()):.1f}")
+    print(f"held_swing_mv = {1000 * min(one.input_swing for one in stacks):.2f}")
+    print(f"worst path: {chosen.name}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except KeyError as error:
+        print(f"supply: {error.args[0]} is not set", file=sys.stderr)
+        sys.exit(1)
+    except (OSError, RuntimeError, ValueError) as error:
+        print(f"supply: {error}", file=sys.stderr)
+        sys.exit(1)

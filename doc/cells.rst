@@ -1,0 +1,131 @@
+Cells
+=====
+
+The library is a set of LSG bipolar cells after "A Voltage Compensated Series-Gate
+Bipolar Circuit Operating at Sub-2 V", built into a 4-bit hit counter that feeds
+sg13g2_stdcell logic. Every CML cell is 11.34 um high, a multiple of 0.48 um wide, and
+carries the VEE and VCC rails and the VCS and VBB tracks from edge to edge, so any two
+cells abut. The ``_1`` suffix is the drive (100 uA), as in the kit.
+
+=================  ==================================  ====================================  ==========  ===================
+Cell               Function                            Signal pins                           Bias pins   Kind
+=================  ==================================  ====================================  ==========  ===================
+jt_ref_1           reference generator                                                       VBB, VCS    CML block
+                                                                                             (outputs)
+jt_vtb_1           VEE-traced buffer, clock driver     A, AN (LCML in), Y, YN (VTB levels)   VCS         CML block
+jt_tff_1           LSG master-slave toggle flip-flop   CLK, CLKN (VTB levels), Q, QN (LCML)              CML block
+jt_or3_1           LCML 3-input OR/NOR                 A, B, C (single-ended), Y, YN         VBB, VCS    CML block
+jt_cml2cmos_1      CML-to-CMOS converter, CML side     A, AN (LCML), P, N (currents)         VCS         CML block
+jt_cml2cmos_out_1  CML-to-CMOS converter, output cell  P, N, Y (CMOS)                                    CoreSite row cell
+jt_cnt4_1          tiled 4-bit counter                 A, B, C (hits), P0 to P3, N0 to N3                CML block (array)
+=================  ==================================  ====================================  ==========  ===================
+
+Every CML cell has the power pins VCC and VEE. jt_cml2cmos_out_1 has VDD and VSS only.
+Only jt_tff_1 is built so far. The supply levels and equation (2) are in
+``doc/supply.rst``.
+
+jt_tff_1
+--------
+
+The toggle flip-flop is the LSG flip-flop of section II.D with QN fed back to D inside the
+cell. Each latch has an upper data pair, an upper hold pair and a lower clock pair whose
+emitters share one 2.5 kOhm rppd emitter resistor (ME, SE), so the clock transistor that
+is on is also the current source. The master (M, MN) is transparent while CLK is low, so
+the cell toggles on the rising edge of CLK. An rppd keep-alive resistor between the two
+upper common nodes of each latch (R4 between MDE and MHE, R8 between SDE and SHE) holds
+the node above the off clock transistor near its on level, to keep its Vce under BVceo.
+
+The cell has twelve npn13G2 and is 84.0 um wide (952.56 um2). Its current follows the
+clock high level, so it is characterised with the clock at the corner's ``vcs``.
+
+jt_ref_1
+--------
+
+The reference follows section II.C. VBB sits 0.15 V below VCC. VCS is Vbe plus a
+constant 0.25 V, made from a bandgap-derived current in a diode-connected npn13G2 and an
+rppd resistor, so that every switching current stays constant over temperature. VCS and
+VBB feed only bases. No transistor may have its collector on VCC and its emitter near VEE,
+because it would see the whole supply.
+
+The reference has a start-up path and must leave its zero-current state on every supply
+ramp from 10 ns to 1 ms. A reference that never starts sits with VCS near 0 V and VBB
+near VCC, which is a steady state too, so the ``ref_settle`` bench must judge settling
+against the following rule:
+
+* The final value of VCS and of VBB is the conducting operating point at the same corner,
+  supply and temperature as the ramp.
+* That operating point must itself lie within the ``ref_vcs`` and ``ref_vbb`` limits,
+  otherwise the run fails.
+* ``ref.settle_ns`` is the time after the end of the ramp at which both outputs are within
+  1 % of those values and stay there. A run that never reaches them fails and never
+  reports a time.
+
+jt_vtb_1
+--------
+
+The VEE-traced buffer follows section II.B and drives the flip-flop clocks. It shifts
+LCML levels down to VCS and VCS - 0.23 V, with VOH set by the string R2 + R3 from VCC and
+a current I2 that grows with the supply, so that VOH keeps a fixed height above ground
+when R2 + R3 = R4 (equation (12)). I2 is mirrored from a current set by R4, because a
+plain source under the output would saturate. The schematic has its own form of equation
+(12), including any mirror ratio, and the bench compares the measured slope with it.
+
+Each output has a cap_cmim of about 80 fF across R3, placed over the transistors, to
+speed up the edges of the high-impedance string into about 19 fF of clock bases.
+
+jt_or3_1
+--------
+
+The OR/NOR is a one-level LCML gate with its own VCS current source and single-ended
+inputs compared with VBB. It is the gate with the least headroom, so the supply floor is
+judged on it.
+
+Converter pair
+--------------
+
+jt_cml2cmos_1 sits on the CML pitch. A VTB stage shifts its LCML input to VTB levels and
+an LSG pair on its own emitter resistor steers a current between P and N.
+jt_cml2cmos_out_1 is a CoreSite cell 3.78 um high, with VDD and VSS where sg13g2_stdcell
+has them. It loads P and N from VDD and turns their difference into a rail-to-rail
+output Y with a differential stage and an output inverter.
+
+The sense of the pair is fixed as follows, and both cells and their logic views must
+follow it:
+
+====  ==============  ==============  ====
+A     N               P               Y
+====  ==============  ==============  ====
+high  takes current   stays at VDD    high
+low   stays at VDD    takes current   low
+====  ==============  ==============  ====
+
+The joint ``cml2cmos`` bench, which runs both cells together, fails unless Y follows A.
+Each cell matching its own logic view is not enough, because two consistent inversions
+would give Y = NOT A, and the register would read 15 minus the count.
+
+jt_cnt4_1
+---------
+
+The counter is four identical slices of jt_vtb_1, jt_tff_1 and jt_cml2cmos_1 behind one
+jt_or3_1, with jt_ref_1 in the middle of the row. Slice i+1 takes A from QN[i] and AN from
+Q[i], so each stage toggles when the previous Q falls and the counter counts up. This
+polarity is written once in the tiler. There is no reset, and the count is read only
+after hits have stopped.
+
+VEE is fed at fixed points. The feed points are given in the macro LEF of jt_cnt4_1 and
+in the block power plan, and nowhere else. The rail script takes the same points as its
+ground, and prints as ``rails.vee_drop_mv`` the largest difference, of either sign,
+between the VEE of the reference and the VEE at any emitter resistor. A script that puts
+its ground at the reference would miss the drop between the feed and the reference.
+
+Block
+-----
+
+The routed block places jt_cnt4_1 as a fixed macro, four jt_cml2cmos_out_1 in a CMOS row
+and a 4-bit capture register of sg13g2_dfrbp_1 clocked by the CMOS READ strobe.
+
+The READ constraint is measured, not assumed. A spec row times a hit on A, B or C to the
+D input of the capture register, through the longest carry (count 7 to 8, and 15 to 0)
+and the converter pair, at every corner with the P and N wires taken from the routed
+block's extraction. READ must come no earlier after the last hit than the worst of those
+times plus the setup time of sg13g2_dfrbp_1, and the block's constraints say so.
