@@ -6,12 +6,12 @@ fixed in the plan without easing a requirement. Each row names the spec row, che
 test that covers the fix, and the last column says what covers it in the tree as it
 stands.
 
-Only jt_tff_1 is built. A full ``signoff run signoff/jatrace.toml`` of this tree passes
-drc, lvs, pex, lef, original and rebuilt on it. The logic check runs and stops on the
-corner Liberty files (``build/lib/jatrace_*.lib``), which characterisation has not
-written yet. On the extracted flip-flop there are two benches, ``tff`` for the ``tff_*``
-rows and ``supply`` (``doc/supply.rst``). Everything marked "planned" comes with a later
-cell.
+Only jt_tff_1 is built, together with jt_tff_1_pair, two abutted flip-flops extracted
+with wire resistance as a trial. A full ``signoff run signoff/jatrace.toml`` of this
+tree passes lock, and drc, lvs, pex, lef, original, logic and rebuilt on both cells.
+The liberty and arcs checks are not applicable until a corner has a Liberty file. On the
+extracted flip-flop there are two benches, ``tff`` for the ``tff_*`` rows and ``supply``
+(``doc/supply.rst``). Everything marked "planned" comes with a later cell.
 
 First review
 ------------
@@ -88,7 +88,8 @@ First review
        test that removes the Metal5 rail and must fail. Metal5 rails widened to 2 um.
      - ``rails_drop``
      - Planned, with the rail script. The 2 um Metal5 rails are in the frame and in
-       ``lef/jt_tff_1.lef``.
+       ``lef/jt_tff_1.lef``, and jt_tff_1_pair is the trial of what Magic extracts on
+       them.
    * - 8
      - Neither planted fault could act: the flip-flop ties QN to D inside the cell, and a
        5 % change of R3 stays inside the old slope limits.
@@ -104,17 +105,17 @@ First review
      - The corner parameter ``vcs`` (1.04, 0.95, 1.10 V) is locked and used in the cell's
        ``levels``, and ``ref_vcs`` holds the reference to it within 25 mV.
      - ``ref_vcs``, the arcs check
-     - Partly. The ``supply`` bench clocks the extracted cell at the corner's ``vcs`` and
-       reads VRE of 248, 252 and 249 mV at tt, ss and ff. ``ref_vcs`` is planned with
-       jt_ref_1, and arcs with characterisation.
+     - Partly. The logic check drives the clock at the corner's ``vcs`` levels, and the
+       ``supply`` bench does the same and reads VRE of 248, 252 and 249 mV at tt, ss and
+       ff. ``ref_vcs`` is planned with jt_ref_1, and arcs with characterisation.
    * - 10
      - Verilog written in place and never compared with a rebuilt copy lets a stale model
        pass.
      - moderate
      - Verilog built into ``build/verilog/`` and compared by ``[[rebuilt]]``.
      - the rebuilt check
-     - Open. ``verilog/jt_tff_1.v`` is committed, but nothing writes
-       ``build/verilog/`` and the only ``[[rebuilt]]`` entry compares the LEF.
+     - Open. The Verilog views are committed, but nothing writes ``build/verilog/`` and
+       the only ``[[rebuilt]]`` entry compares the LEF.
    * - 11
      - The circuits draw 540 to 640 uA per slice against 0.5 mA in the plan at the time of the review.
      - moderate

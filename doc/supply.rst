@@ -19,7 +19,8 @@ VDD    1.2 V    1.08 to 1.32 V  sg13g2_stdcell supply (corner parameter ``vddl``
 =====  =======  ==============  =================================================
 
 The bottom of the VCC range is a headroom limit. The top is a breakdown limit, set by
-the 1.4 V BVceo of npn13G2, and is not discussed here.
+the 1.4 V BVceo of npn13G2 and held by the ``vce_max`` row on the extracted counter. This
+note covers headroom only, and no Vce is measured here.
 
 Levels
 ------
