@@ -31,9 +31,11 @@ The toggle flip-flop is the LSG flip-flop of section II.D with QN fed back to D 
 cell. Each latch has an upper data pair, an upper hold pair and a lower clock pair whose
 emitters share one 2.5 kOhm rppd emitter resistor (ME, SE), so the clock transistor that
 is on is also the current source. The master (M, MN) is transparent while CLK is low, so
-the cell toggles on the rising edge of CLK. An rppd keep-alive resistor between the two
-upper common nodes of each latch (R4 between MDE and MHE, R8 between SDE and SHE) holds
-the node above the off clock transistor near its on level, to keep its Vce under BVceo.
+the cell toggles on the rising edge of CLK. A keep-alive resistor between the two upper
+common nodes of each latch (R4 between MDE and MHE, R8 between SDE and SHE) holds the
+node above the off clock transistor near its on level, to keep its Vce under BVceo. It is
+rhigh of about 24 kOhm rather than a few kOhm of rppd, because its current is taken from
+the hold pair of a holding latch and costs about 6 mV of held swing per microampere.
 
 The cell has twelve npn13G2 and is 84.0 um wide (952.56 um2). Its current follows the
 clock high level, so it is characterised with the clock at the corner's ``vcs``.

@@ -31,12 +31,11 @@ First review
        upper node above it rises by the clock swing and its Vce reached 1.53 to 1.60 V at
        2.2 V, over the 1.4 V BVceo.
      - serious
-     - VRE raised to 0.25 V, an rppd keep-alive of about 10 uA between the upper common
-       nodes of each latch, VCC capped at 2.1 V, and the ff corner (hbt bcs, 2.1 V) locked.
+     - VRE raised to 0.25 V, a keep-alive resistor between the upper common nodes of each
+       latch, VCC capped at 2.1 V, and the ff corner (hbt bcs, 2.1 V) locked.
      - ``vce_max`` at every corner, at 2.1 V, -40 and 125 C, counting and idle
      - Planned, with jt_cnt4_1. R4, R8 and the 2.5 kOhm emitter resistors are drawn and
-       held by lvs. The ``supply`` bench shows that the keep-alive leaves 116 to 168 mV
-       between the outputs of a holding latch.
+       held by lvs. The keep-alive value was changed while building (row B1 below).
    * - 2
      - The converter stacked a follower, a pair and a VCS tail, so at 1.8 V and -40 C its
        steered current fell to 25 to 29 uA.
@@ -139,6 +138,29 @@ First review
        CI step times reported for each issue.
      - the CI times in each closing note
      - Recorded per issue. The ``supply`` bench takes about 4 s for three corners.
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 40 30 27
+
+   * - No.
+     - Case
+     - Fix
+     - Covered by
+   * - B1
+     - With the plan's compact keep-alive (rppd, 4.2 kOhm) the holding latch of jt_tff_1
+       kept only 116 to 168 mV between its outputs in the ``supply`` bench, and 21 mV at ss
+       in a clocked schematic run. The data input of a holding latch in a toggle
+       flip-flop always opposes its state, so the keep-alive current (about 25 uA) is
+       taken from the hold pair and pulls the high output down.
+     - R4 and R8 are rhigh of about 24 kOhm in the same footprint. The extracted cell then
+       holds 268 to 281 mV, and a clocked run at 2.1 V, hbt bcs and 125 C keeps every Vce
+       at or under 1.33 V (1.46 V with no keep-alive).
+     - ``supply.held_swing_mv`` (``doc/supply.rst``), ``tff_swing``, and ``vce_max``
+       once jt_cnt4_1 exists.
 
 Second review
 -------------

@@ -19,7 +19,7 @@ The bipolar part runs between a positive VCC and the common ground, which is als
 | VCS | VEE + Vbe + 0.25 V | |
 | VTB output (clock, converter drive) | VCS | VCS − 0.23 V |
 
-Each gate switches 100 µA, set by VRE = 0.25 V on an rppd emitter resistor of 2.5 kΩ, into rppd loads of 3 kΩ. doc/supply.rst gives the headroom and breakdown figures.
+Each gate switches 100 µA, set by VRE = 0.25 V on an rppd emitter resistor of 2.5 kΩ, into rppd loads of 3 kΩ. doc/supply.rst gives the headroom figures and the held swing of the flip-flop.
 
 ## Cells
 
