@@ -1,0 +1,174 @@
+"""The tff bench, run by signoff on the extracted jt_tff_1."""
+
+import itertools
+import os
+import sys
+from pathlib import Path
+
+from jatrace import bench
+from jatrace.bench import BenchError
+
+CLOCK_SWING = 0.23          # VTB levels, high at the corner's vcs
+LCML_SWING = 0.3
+EDGE = 20e-12               # stand-in clock, linear 0 to 100 %
+LOAD = 10e-15               # on Q and on QN: the next slice's VTB input and the converter input, with wiring
+HYSTERESIS = 0.05           # differential output that counts as a decided state
+BURST = 8                   # rising clock edges in a burst
+IDLE = 5e-9                 # clock low before the first edge, long enough for the held state to settle
+TAIL = 0.5e-9               # clock low after the last edge
+ENERGY_RATE = 1e9
+SETTLE = 10e-9              # length of each static run
+SETTLE_CHECK = 3e-9         # static levels are compared this long before the end
+SETTLED_VOLTS = 1e-3
+SETTLED_SHARE = 0.005
+SEARCH = (2e9, 18e9)        # toggle search range, within the stand-in's triangle limit of 1 / (2 EDGE)
+
+
+# CORNER
+def environment():
+    wanted = ("DIR", "HEADER", "NETLIST", "CORNER", "VDD", "VCS")
+    missing = [f"SIGNOFF_{name}" for name in wanted if not os.environ.get(f"SIGNOFF_{name}")]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; run the bench with 'signoff sim signoff/jatrace.toml tff'")
+    corner = {name.lower(): os.environ[f"SIGNOFF_{name}"] for name in wanted}
+    try:
+        corner["vdd"], corner["vcs"] = float(corner["vdd"]), float(corner["vcs"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD {corner['vdd']} or SIGNOFF_VCS {corner['vcs']} is not a number") from None
+    return corner
+
+
+def deck(corner, title, sources, control):
+    return "\n".join([
+        f"* jt_tff_1 {title} at {corner['corner']}",
+        f".include \"{corner['header']}\"",
+        f".include \"{corner['netlist']}\"",
+        "xdut clk clkn q qn vcc 0 jt_tff_1",
+        "vcc vcc 0 {vdd}",
+        *sources,
+        f"cq q 0 {LOAD:g}",
+        f"cqn qn 0 {LOAD:g}",
+        ".control",
+        *control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def initial(vdd, q_high, m_high):
+    level = {True: vdd, False: vdd - LCML_SWING}
+    return (f".ic v(q)={level[q_high]:.4f} v(qn)={level[not q_high]:.4f} "
+            f"v(xdut.m)={level[m_high]:.4f} v(xdut.mn)={level[not m_high]:.4f}")
+
+
+# STATIC LEVELS
+def static(corner, clock_high, q_high):
+    low, high = corner["vcs"] - CLOCK_SWING, corner["vcs"]
+    clock, clock_bar = (high, low) if clock_high else (low, high)
+
+    # The master follows QN while the clock is low and holds while it is high, when the slave has copied it.
+    # A plain operating point with .nodeset can land on the balanced state, so the state is set by .ic and
+    # held through a transient until it settles.
+    m_high = q_high if clock_high else not q_high
+    sources = [f"vclk clk 0 {clock:.6f}", f"vclkn clkn 0 {clock_bar:.6f}", initial(corner["vdd"], q_high, m_high)]
+    control = [f"tran 1p {SETTLE:.6e} 0 {bench.MAX_STEP:g}"]
+    for name, expression in (("vq", "v(q)"), ("vqn", "v(qn)"), ("supply", "i(vcc)")):
+        control += [f"meas tran {name} find {expression} at={SETTLE:.6e}",
+                    f"meas tran {name}_early find {expression} at={SETTLE - SETTLE_CHECK:.6e}"]
+    name = f"static_clk{int(clock_high)}_q{int(q_high)}"
+    text = bench.run(Path(corner["dir"], name), deck(corner, name, sources, control))
+    values = bench.measures(text, ["vq", "vqn", "supply", "vq_early", "vqn_early", "supply_early"])
+    values["supply"], values["supply_early"] = -values["supply"], -values["supply_early"]
+
+    bench.settled(values["vq"], values["vq_early"], SETTLED_VOLTS, f"{name}: Q")
+    bench.settled(values["vqn"], values["vqn_early"], SETTLED_VOLTS, f"{name}: QN")
+    bench.settled(values["supply"], values["supply_early"], SETTLED_SHARE * values["supply"], f"{name}: the supply current")
+    if (values["vq"] > values["vqn"]) != q_high:
+        raise BenchError(f"{name}: the flip-flop left the state it was set to (Q {values['vq']:.4f} V, QN {values['vqn']:.4f} V)")
+    return values
+
+
+# BURSTS
+def burst(corner, name, rate):
+    period = 1 / rate
+    points = bench.burst(IDLE, period, BURST, EDGE, max(TAIL, period))
+    low, high = corner["vcs"] - CLOCK_SWING, corner["vcs"]
+    start = IDLE + EDGE / 2
+    sources = [f"vclk clk 0 {bench.pwl(points, low, high)}",
+               f"vclkn clkn 0 {bench.pwl(points, high, low)}",
+               initial(corner["vdd"], False, True)]
+    control = [f"tran 1p {points[-1][0]:.6e} 0 {bench.MAX_STEP:g}",
+               f"meas tran charge integ i(vcc) from={start:.6e} to={start + BURST * period:.6e}",
+               "set wr_singlescale", "set wr_vecnames",
+               "wrdata wave.txt v(clk) v(clkn) v(q) v(qn)"]
+    folder = Path(corner["dir"], name)
+    text = bench.run(folder, deck(corner, name, sources, control))
+
+    wave = bench.table(folder / "wave.txt", ["v(clk)", "v(clkn)", "v(q)", "v(qn)"])
+    time, output = wave["time"], wave["v(q)"] - wave["v(qn)"]
+    edges = bench.crossings(time, wave["v(clk)"] - wave["v(clkn)"], 0.0, 1)
+    if len(edges) != BURST:
+        raise BenchError(f"{name}: the clock crossed upwards {len(edges)} times, not {BURST}")
+    return {"text": text, "time": time, "output": output, "edges": edges, "period": period, "start": start}
+
+
+def toggles(corner, step, rate):
+    run = burst(corner, f"toggle_{step}_{rate / 1e9:.3f}ghz", rate)
+    return not bench.toggle_failure(run["time"], run["output"], run["edges"], HYSTERESIS)
+
+
+def slow_burst(corner):
+    run = burst(corner, "burst_1ghz", ENERGY_RATE)
+    if failure := bench.toggle_failure(run["time"], run["output"], run["edges"], HYSTERESIS):
+        raise BenchError(f"at {ENERGY_RATE / 1e9:g} GHz {failure}")
+
+    delays = bench.delays(run["edges"], run["time"], run["output"])
+    rising = [delay for delay, direction in delays if direction > 0]
+    falling = [delay for delay, direction in delays if direction < 0]
+
+    # Energy per toggle, from VCC alone over the burst window
+    stop = run["start"] + BURST * run["period"]
+    changes = [moment for moment, _ in bench.transitions(run["time"], run["output"], HYSTERESIS) if run["start"] <= moment < stop]
+    if len(changes) != BURST:
+        raise BenchError(f"Q changed {len(changes)} times within the {BURST} clock periods of the energy window")
+    charge = bench.measures(run["text"], ["charge"])["charge"]
+    return {"clk_q": [bench.greatest(rising), bench.greatest(falling)],
+            "energy": -charge * corner["vdd"] / len(changes)}
+
+
+def search(corner):
+    steps = itertools.count(1)
+    return bench.highest_passing(lambda rate: toggles(corner, next(steps), rate), *SEARCH)
+
+
+# FIGURES
+def main():
+    corner = environment()
+    calls = [lambda clock=clock, q=q: static(corner, clock, q) for clock in (False, True) for q in (False, True)]
+    calls += [lambda: slow_burst(corner), lambda: search(corner)]
+    *states, slow, rate = bench.parallel(calls)
+    levels = {(clock, q): states[2 * clock + q] for clock in (0, 1) for q in (0, 1)}
+
+    # Swing in each clock state, because the keep-alive current moves from one upper pair to the other with the clock.
+    for clock in (0, 1):
+        print(f"swing_mv = {(levels[clock, 1]['vq'] - levels[clock, 0]['vq']) * 1e3:.2f}")
+        print(f"swing_mv = {(levels[clock, 0]['vqn'] - levels[clock, 1]['vqn']) * 1e3:.2f}")
+
+    # Latch current is taken as half the VCC current, which is the sum of both latches' load currents.
+    for state in levels.values():
+        print(f"current_ua = {state['supply'] / 2 * 1e6:.2f}")
+
+    for delay in slow["clk_q"]:
+        print(f"clk_q_ps = {delay * 1e12:.2f}")
+    print(f"max_toggle_ghz = {rate / 1e9:.3f}")
+    print(f"energy_fj = {slow['energy'] * 1e15:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as error:
+        print(f"tff bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

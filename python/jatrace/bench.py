@@ -1,0 +1,258 @@
+"""ngspice runs and waveform measures shared by the jatrace benches."""
+
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+MAX_STEP = 2e-12            # transient maximum step of every bench
+SEARCH_STEPS = 6            # longest rate or supply search
+
+
+class BenchError(RuntimeError):
+    """A run or a measure that gave no figure to trust."""
+
+
+# NGSPICE RUNS
+LOG_ERRORS = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|singular matrix|"
+                        r"no such vector|unable to open|could not find|is not a valid|undefined parameter|"
+                        r"too (few|many) parameters|unknown subckt|failed!", re.I)
+
+
+def spiceinit(folder):
+    """Copy the kit's start-up file beside a deck, with ngspice held to one thread."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set, so the kit's .spiceinit can't be found")
+    source = Path(root, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+    if not source.is_file():
+        raise BenchError(f"{source} is missing")
+    Path(folder, ".spiceinit").write_text(source.read_text() + "\nset num_threads=1\n")
+
+
+def log_errors(text):
+    return [line.strip() for line in text.splitlines() if LOG_ERRORS.search(line)]
+
+
+def run(folder, deck, name="run"):
+    """Run one deck in batch mode in its own folder and return the log. Any error fails."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    (folder / f"{name}.sp").write_text(deck)
+
+    # The folder's own .spiceinit must be the one read, so signoff's start-up folder is dropped.
+    environment = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}
+    environment |= {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+                              stdin=subprocess.DEVNULL, capture_output=True, text=True, errors="replace")
+    except OSError as error:
+        raise BenchError(f"ngspice did not start: {error}") from None
+    text = done.stdout + done.stderr
+    log = folder / f"{name}.log"
+    log.write_text(text)
+
+    errors = log_errors(text)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode}" + f" ({errors[0]})" * bool(errors) + f"; see {log}")
+    if errors:
+        raise BenchError(f"ngspice: {errors[0]}; see {log}")
+    return text
+
+
+def parallel(calls):
+    """Call each function in a thread of its own and return their results in order."""
+    if not calls:
+        return []
+    with concurrent.futures.ThreadPoolExecutor(min(len(calls), os.cpu_count() or 1)) as pool:
+        futures = [pool.submit(call) for call in calls]
+        concurrent.futures.wait(futures, return_when=concurrent.futures.FIRST_EXCEPTION)
+        for future in futures:
+            future.cancel()
+        return [future.result() for future in futures]
+
+
+# PRINTED VALUES
+VALUE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s+(?:from|to|at|targ|trig)\s*=.*)?\s*")
+
+
+def measures(text, names):
+    """{name: value} of the lines 'name = number' that meas and print wrote, for exactly these names."""
+    found = {}
+    for line in text.splitlines():
+        if match := VALUE.fullmatch(line):
+            found.setdefault(match[1].lower(), []).append(match[2])
+
+    values = {}
+    for name in names:
+        printed = found.get(name.lower(), [])
+        if not printed:
+            raise BenchError(f"no line '{name} = number' in the log")
+        if len(printed) > 1:
+            raise BenchError(f"{name} was printed {len(printed)} times")
+        try:
+            number = float(printed[0])
+        except ValueError:
+            raise BenchError(f"{name} = {printed[0]} is not a number") from None
+        if not math.isfinite(number):
+            raise BenchError(f"{name} = {printed[0]} is not finite")
+        values[name] = number
+    return values
+
+
+def table(path, columns):
+    """The columns of a wrdata file written with wr_singlescale and wr_vecnames, as arrays."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} was not written")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise BenchError(f"{path} holds no waveform")
+    header = [word.lower() for word in lines[0].split()]
+    if header != ["time", *(column.lower() for column in columns)]:
+        raise BenchError(f"{path} has the columns {' '.join(header)}, not time {' '.join(columns)}")
+    try:
+        rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise BenchError(f"{path} has a line that is not numbers") from None
+    if rows.ndim != 2 or rows.shape[1] != len(header):
+        raise BenchError(f"{path} has a line of the wrong length")
+    if not np.all(np.isfinite(rows)):
+        raise BenchError(f"{path} holds a value that is not finite")
+    if np.any(np.diff(rows[:, 0]) <= 0):
+        raise BenchError(f"{path}: time does not rise on every line")
+    return {name: rows[:, index] for index, name in enumerate(["time", *columns])}
+
+
+# PICKING
+def _finite(values, what):
+    values = [float(value) for value in values]
+    if not values:
+        raise BenchError(f"no value to take the {what} of")
+    if not all(map(math.isfinite, values)):
+        raise BenchError(f"a value is not finite where the {what} is taken")
+    return values
+
+
+def greatest(values):
+    return max(_finite(values, "greatest"))
+
+
+def least(values):
+    return min(_finite(values, "least"))
+
+
+def settled(late, early, tolerance, what):
+    """Fail unless a static value moved less than tolerance between two times."""
+    if not abs(late - early) < abs(tolerance):
+        raise BenchError(f"{what} moved from {early:.6g} to {late:.6g}, more than {abs(tolerance):.3g}, so it has not settled")
+
+
+# WAVEFORMS
+def crossings(time, values, level, direction=0):
+    """Times at which values cross level, by linear interpolation. direction 1 rising, -1 falling, 0 both."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    above = values >= level
+    found = []
+    for index in np.flatnonzero(above[1:] != above[:-1]):
+        rising = bool(above[index + 1])
+        if direction and rising != (direction > 0):
+            continue
+        share = (level - values[index]) / (values[index + 1] - values[index])
+        found.append(float(time[index] + share * (time[index + 1] - time[index])))
+    return found
+
+
+def delays(edges, time, output, level=0.0):
+    """(delay, direction) from each edge to the next crossing of output through level.
+
+    The crossing must come before the next edge, so that a slow output is never paired with a later edge.
+    """
+    time, output = np.asarray(time, float), np.asarray(output, float)
+    up, down = crossings(time, output, level, 1), crossings(time, output, level, -1)
+    found = []
+    for index, edge in enumerate(edges):
+        later = [(moment, 1) for moment in up if moment > edge] + [(moment, -1) for moment in down if moment > edge]
+        if not later:
+            raise BenchError(f"the output never crossed {level:g} after the edge at {edge * 1e9:.4f} ns")
+        moment, direction = min(later)
+        if index + 1 < len(edges) and moment >= edges[index + 1]:
+            raise BenchError(f"the output did not cross {level:g} between the edges at {edge * 1e9:.4f} and {edges[index + 1] * 1e9:.4f} ns")
+        found.append((moment - edge, direction))
+    return found
+
+
+def transitions(time, values, hysteresis):
+    """(time, direction) of each change of a comparator that switches at +hysteresis and -hysteresis."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    if abs(values[0]) < hysteresis:
+        raise BenchError(f"the output starts at {values[0] * 1e3:.1f} mV, inside the hysteresis of {hysteresis * 1e3:g} mV")
+    state, found = values[0] > 0, []
+    for moment, value in zip(time[1:], values[1:]):
+        if state and value <= -hysteresis or not state and value >= hysteresis:
+            state = not state
+            found.append((float(moment), 1 if state else -1))
+    return found
+
+
+def toggle_failure(time, output, edges, hysteresis):
+    """Why output did not change exactly once after each edge and never before the first, or ""."""
+    if not edges:
+        return "the clock has no rising edge"
+    changes = [moment for moment, _ in transitions(time, output, hysteresis)]
+    bounds = [float(time[0]), *edges, math.inf]
+    for index in range(len(bounds) - 1):
+        count = sum(bounds[index] <= moment < bounds[index + 1] for moment in changes)
+        wanted = 0 if index == 0 else 1
+        if count != wanted:
+            where = "before the first edge" if index == 0 else f"after the edge at {bounds[index] * 1e9:.4f} ns"
+            return f"the output changed {count} times {where}"
+    return ""
+
+
+# SEARCH
+def highest_passing(passes, low, high, steps=SEARCH_STEPS):
+    """Bisect between low and high and return the highest value that passed.
+
+    Neither end is tried, so the answer is always a value that was simulated.
+    """
+    if not 1 <= steps <= SEARCH_STEPS:
+        raise BenchError(f"a search takes 1 to {SEARCH_STEPS} steps, not {steps}")
+    if not low < high:
+        raise BenchError(f"the search range {low:g} to {high:g} is empty")
+    best, lowest, highest = None, low, high
+    for _ in range(steps):
+        middle = (lowest + highest) / 2
+        if passes(middle):
+            best, lowest = middle, middle
+        else:
+            highest = middle
+    if best is None:
+        raise BenchError(f"no value passed between {low:g} and {highest:g} in {steps} steps")
+    return best
+
+
+# STIMULI
+def burst(start, period, count, edge, tail):
+    """Breakpoints (time, share of swing) of a clock that idles low, rises count times and idles low again."""
+    if not 0 < edge <= period / 2:
+        raise BenchError(f"an edge of {edge * 1e12:g} ps does not fit in half a period of {period * 1e12:g} ps")
+    if start <= 0 or tail < edge:
+        raise BenchError("the clock needs an idle time before its first edge and a tail after its last")
+    points = [(0.0, 0.0)]
+    for index in range(count):
+        rise = start + index * period
+        points += [(rise, 0.0), (rise + edge, 1.0), (rise + period / 2, 1.0), (rise + period / 2 + edge, 0.0)]
+    points.append((start + count * period + tail, 0.0))
+
+    # A triangle clock has its top corner twice, and ngspice wants rising times.
+    return [point for index, point in enumerate(points) if index == 0 or point[0] > points[index - 1][0] + 1e-15]
+
+
+def pwl(points, low, high):
+    return "pwl(" + " ".join(f"{moment:.6e} {low + share * (high - low):.6f}" for moment, share in points) + ")"

@@ -1,0 +1,295 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from jatrace import bench
+from jatrace.bench import BenchError
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def square(edges, delay, stop, swing=0.3, step=1e-12):
+    """A differential output that starts low and changes sign delay after each edge, with 10 ps ramps."""
+    time = np.arange(0.0, stop, step)
+    level = np.full_like(time, -swing)
+    for index, edge in enumerate(edges):
+        target = swing if index % 2 == 0 else -swing
+        start = edge + delay
+        ramp = np.clip((time - start) / 10e-12, 0.0, 1.0)
+        level = np.where(time >= start, level * (1 - ramp) + target * ramp, level)
+    return time, level
+
+
+# PRINTED VALUES
+def test_measures_reads_each_form():
+    values = bench.measures(case("meas_good.out"), ["vq", "charge", "tdel", "x"])
+    assert values == {"vq": 1.776462, "charge": -1.61519e-12, "tdel": 6.931079e-11, "x": 3.0}
+
+
+def test_measures_ignores_case_of_names():
+    assert bench.measures(case("meas_good.out"), ["VQN"]) == {"VQN": 1.924747}
+
+
+def test_missing_measure_fails():
+    with pytest.raises(BenchError, match="no line 'supply = number'"):
+        bench.measures(case("meas_good.out"), ["vq", "supply"])
+
+
+def test_failed_measure_fails():
+    text = case("meas_failed.out")
+    with pytest.raises(BenchError, match="charge"):
+        bench.measures(text, ["vq", "charge"])
+    assert any("failed!" in line for line in bench.log_errors(text))
+
+
+@pytest.mark.parametrize("name, message", [("vq", "not a number"), ("vqn", "not finite"), ("supply", "printed 2 times")])
+def test_garbled_measure_fails(name, message):
+    with pytest.raises(BenchError, match=message):
+        bench.measures(case("meas_garbled.out"), [name])
+
+
+def test_aborted_run_is_an_error():
+    errors = bench.log_errors(case("aborted.out"))
+    assert len(errors) == 2 and "Timestep too small" in errors[0]
+
+
+def test_clean_log_has_no_error():
+    assert bench.log_errors(case("meas_good.out")) == []
+
+
+# WAVEFORM FILES
+def test_table_reads_columns():
+    wave = bench.table(CASES / "wave_good.txt", ["v(clk)", "v(q)"])
+    assert list(wave) == ["time", "v(clk)", "v(q)"]
+    assert wave["time"][-1] == pytest.approx(3e-12)
+    assert list(wave["v(q)"]) == [1.0, 1.0, 0.5, 0.0]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("wave_header.txt", "columns"),
+    ("wave_garbled.txt", "not numbers"),
+    ("wave_short_line.txt", "not numbers|wrong length"),
+    ("wave_time_back.txt", "time does not rise"),
+    ("wave_absent.txt", "was not written"),
+])
+def test_bad_table_fails(name, message):
+    with pytest.raises(BenchError, match=message):
+        bench.table(CASES / name, ["v(clk)", "v(q)"])
+
+
+# PICKING
+@pytest.mark.parametrize("values", [[129.1, 149.1], [149.1, 129.1]])
+def test_greatest_in_both_orders(values):
+    assert bench.greatest(values) == 149.1
+
+
+@pytest.mark.parametrize("values", [[3.75, 4.0], [4.0, 3.75]])
+def test_least_in_both_orders(values):
+    assert bench.least(values) == 3.75
+
+
+@pytest.mark.parametrize("values", [[], [1.0, math.nan], [math.inf]])
+def test_nothing_to_pick_fails(values):
+    with pytest.raises(BenchError):
+        bench.greatest(values)
+    with pytest.raises(BenchError):
+        bench.least(values)
+
+
+def test_settled_just_inside_and_just_past():
+    bench.settled(1.7764, 1.7764 + 0.99e-3, 1e-3, "Q")
+    with pytest.raises(BenchError, match="not settled"):
+        bench.settled(1.7764, 1.7764 + 1.01e-3, 1e-3, "Q")
+
+
+# CROSSINGS AND DELAYS
+def test_crossings_interpolate_each_direction():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.0, 1.0, 1.0, 0.0, 1.0]
+    assert bench.crossings(time, values, 0.25, 1) == pytest.approx([0.25, 3.25])
+    assert bench.crossings(time, values, 0.25, -1) == pytest.approx([2.75])
+    assert bench.crossings(time, values, 0.25) == pytest.approx([0.25, 2.75, 3.25])
+
+
+def test_delays_pair_each_edge_with_its_own_crossing():
+    edges = [100e-12, 1100e-12, 2100e-12]
+    time, output = square(edges, 40e-12, 3000e-12)
+    found = bench.delays(edges, time, output)
+    assert [direction for _, direction in found] == [1, -1, 1]
+    assert [delay for delay, _ in found] == pytest.approx([45e-12] * 3, abs=0.01e-12)
+
+
+def test_delay_past_the_next_edge_fails():
+    edges = [100e-12, 150e-12]
+    time, output = square(edges[:1], 60e-12, 400e-12)
+    with pytest.raises(BenchError, match="did not cross"):
+        bench.delays(edges, time, output)
+
+
+def test_rc_stage_delay_against_hand_calculation(tmp_path):
+    resistance, capacitance = 1e3, 100e-15
+    deck = "\n".join([
+        "* rc stage",
+        "vin in 0 pwl(0 0 100p 0 101p 1 1100p 1 1101p 0)",
+        f"r1 in out {resistance:g}",
+        f"c1 out 0 {capacitance:g}",
+        ".control",
+        f"tran 1p 1.8n 0 {bench.MAX_STEP:g}",
+        "set wr_singlescale", "set wr_vecnames",
+        "wrdata wave.txt v(in) v(out)",
+        ".endc",
+        ".end",
+        "",
+    ])
+    bench.run(tmp_path / "rc", deck)
+    wave = bench.table(tmp_path / "rc" / "wave.txt", ["v(in)", "v(out)"])
+    edges = bench.crossings(wave["time"], wave["v(in)"], 0.5)
+    found = bench.delays(edges, wave["time"], wave["v(out)"], 0.5)
+
+    # 50 % of a first-order step response comes RC ln 2 after the step, 69.3 ps here
+    expected = resistance * capacitance * math.log(2)
+    assert [direction for _, direction in found] == [1, -1]
+    for delay, _ in found:
+        assert delay == pytest.approx(expected, rel=0.02)
+
+
+# TOGGLE CHECK
+EDGES = [200e-12, 450e-12, 700e-12, 950e-12]
+
+
+def test_toggle_on_every_edge_passes():
+    time, output = square(EDGES, 50e-12, 1200e-12)
+    assert bench.toggle_failure(time, output, EDGES, 0.05) == ""
+
+
+def test_missed_toggle_fails():
+    time, output = square(EDGES[:2] + EDGES[3:], 50e-12, 1200e-12)
+    assert "changed 0 times after the edge at 0.7000 ns" in bench.toggle_failure(time, output, EDGES, 0.05)
+
+
+def test_double_toggle_fails():
+    time, output = square(EDGES + [1000e-12], 20e-12, 1200e-12)
+    assert "changed 2 times after the edge at 0.9500 ns" in bench.toggle_failure(time, output, EDGES, 0.05)
+
+
+def test_change_before_the_first_edge_fails():
+    time, output = square([100e-12] + EDGES, 20e-12, 1200e-12)
+    assert "before the first edge" in bench.toggle_failure(time, output, EDGES, 0.05)
+
+
+@pytest.mark.parametrize("swing, passes", [(0.051, True), (0.049, False)])
+def test_toggle_amplitude_just_past_the_hysteresis(swing, passes):
+    time, output = square(EDGES, 50e-12, 1200e-12, swing)
+    output[0] = -0.3
+    assert (bench.toggle_failure(time, output, EDGES, 0.05) == "") == passes
+
+
+def test_undecided_start_fails():
+    time, output = square(EDGES, 50e-12, 1200e-12, 0.04)
+    with pytest.raises(BenchError, match="inside the hysteresis"):
+        bench.toggle_failure(time, output, EDGES, 0.05)
+
+
+# SEARCH
+def test_search_finds_the_highest_passing_rate():
+    tried = []
+
+    def passes(rate):
+        tried.append(rate)
+        return rate <= 7.3
+
+    found = bench.highest_passing(passes, 2.0, 18.0)
+    assert len(tried) == bench.SEARCH_STEPS == 6
+    assert found in tried and found <= 7.3
+    assert 7.3 - found < (18.0 - 2.0) / 2 ** 6
+
+
+def test_search_just_past_its_step_limit_fails():
+    bench.highest_passing(lambda rate: True, 2.0, 18.0, steps=6)
+    with pytest.raises(BenchError, match="1 to 6 steps"):
+        bench.highest_passing(lambda rate: True, 2.0, 18.0, steps=7)
+
+
+def test_search_with_no_pass_fails():
+    with pytest.raises(BenchError, match="no value passed"):
+        bench.highest_passing(lambda rate: False, 2.0, 18.0)
+
+
+def test_search_error_is_not_a_failed_step():
+    def passes(rate):
+        raise BenchError("ngspice exited with 1")
+
+    with pytest.raises(BenchError, match="exited"):
+        bench.highest_passing(passes, 2.0, 18.0)
+
+
+# STIMULI
+def test_burst_breakpoints_rise_and_cross_mid_edge():
+    points = bench.burst(1e-9, 250e-12, 3, 20e-12, 0.5e-9)
+    times = [moment for moment, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    time = np.array(times)
+    share = np.array([value for _, value in points])
+    assert bench.crossings(time, share, 0.5, 1) == pytest.approx([1.01e-9, 1.26e-9, 1.51e-9])
+    assert times[-1] == pytest.approx(1e-9 + 3 * 250e-12 + 0.5e-9)
+
+
+def test_burst_edge_just_past_half_a_period_fails():
+    points = bench.burst(1e-9, 40e-12, 2, 20e-12, 0.5e-9)
+    assert all(later[0] > earlier[0] for earlier, later in zip(points, points[1:]))
+    with pytest.raises(BenchError, match="does not fit"):
+        bench.burst(1e-9, 39.9e-12, 2, 20e-12, 0.5e-9)
+
+
+def test_pwl_scales_to_levels():
+    assert bench.pwl([(0.0, 0.0), (1e-11, 1.0)], 0.81, 1.04) == "pwl(0.000000e+00 0.810000 1.000000e-11 1.040000)"
+
+
+# NGSPICE RUNS
+def test_run_with_an_error_fails(tmp_path):
+    deck = "* missing include\n.include nowhere.spice\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(BenchError, match="ngspice"):
+        bench.run(tmp_path / "bad", deck)
+    assert (tmp_path / "bad" / "run.log").is_file()
+
+
+def test_run_with_a_failed_measure_fails(tmp_path):
+    deck = "\n".join(["* failed measure", "v1 a 0 pwl(0 0 1n 1)", "r1 a 0 1k", ".control", "tran 10p 1n 0 2p",
+                      "meas tran late when v(a)=2", ".endc", ".end", ""])
+    with pytest.raises(BenchError, match="late"):
+        bench.run(tmp_path / "late", deck)
+
+
+def test_run_holds_ngspice_to_one_thread(tmp_path):
+    deck = "* one thread\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho threads $num_threads\n.endc\n.end\n"
+    text = bench.run(tmp_path / "threads", deck)
+    assert "threads 1" in text
+    assert "set num_threads=1" in (tmp_path / "threads" / ".spiceinit").read_text()
+
+
+# TFF BENCH
+def tff_module():
+    spec = importlib.util.spec_from_file_location("tff_bench", ROOT / "benches" / "tff.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_tff_needs_signoff_settings(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VCS"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(BenchError, match="SIGNOFF_DIR"):
+        tff_module().environment()
+
+
+def test_tff_stand_in_clock_fits_the_search():
+    tff = tff_module()
+    assert tff.EDGE <= 1 / (2 * tff.SEARCH[1])
