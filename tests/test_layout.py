@@ -8,15 +8,34 @@ from jatrace.layout import Cell
 def test_flip_flop_floorplan():
     xs, width = jt_tff_1.floorplan()
     assert tech.on_grid(width, tech.WIDTH_GRID)
-    emitters = sorted(xs[name] for name, *_ in jt_tff_1.MASTER + jt_tff_1.SLAVE)
+    emitters = sorted(xs[name] for name in jt_tff_1.TRANSISTORS)
     assert emitters[0] - 3.35 >= 0 and emitters[-1] + 3.35 <= width
-    master = [xs[name] for name, *_ in jt_tff_1.MASTER]
+    master = [xs[name] for name in ("Q5", "Q6", "Q4", "Q3", "Q1", "Q2")]
     assert all(b - a == pytest.approx(jt_tff_1.NPN_PITCH) for a, b in zip(master, master[1:]))
+    assert sorted(jt_tff_1.ROW) == sorted(list(jt_tff_1.TRANSISTORS) + list(jt_tff_1.RESISTORS))
+
+
+def test_resistors_clear_the_transistors():
+    xs, width = jt_tff_1.floorplan()
+    for name in jt_tff_1.RESISTORS:
+        body = (xs[name], xs[name] + jt_tff_1.RES_WIDTH)
+        assert body[0] >= jt_tff_1.EDGE_RES - 1e-9 and body[1] <= width - jt_tff_1.EDGE_RES + 1e-9
+        for device in jt_tff_1.TRANSISTORS:
+            trans = (xs[device] - jt_tff_1.TRANS_HALF, xs[device] + jt_tff_1.TRANS_HALF)
+            gap = max(body[0] - trans[1], trans[0] - body[1])
+            assert gap >= jt_tff_1.POLY_TO_TRANS - 1e-9, (name, device)
+
+
+def test_complementary_trunks_are_not_neighbours():
+    heights = sorted(set(jt_tff_1.TRUNKS.values()))
+    for first, second in jt_tff_1.OPPOSED:
+        a, b = heights.index(jt_tff_1.TRUNKS[first]), heights.index(jt_tff_1.TRUNKS[second])
+        assert abs(a - b) > 1, (first, second)
 
 
 def test_every_net_has_one_trunk_height():
-    nets = {net for _, *terminals in jt_tff_1.MASTER + jt_tff_1.SLAVE for net in terminals}
-    nets |= {net for _, _, low, high, *_ in jt_tff_1.RESISTORS for net in (low, high)}
+    nets = {net for terminals in jt_tff_1.TRANSISTORS.values() for net in terminals}
+    nets |= {net for _, low, high, *_ in jt_tff_1.RESISTORS.values() for net in (low, high)}
     assert nets - set(tech.RAILS) == set(jt_tff_1.TRUNKS)
 
 

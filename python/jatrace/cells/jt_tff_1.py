@@ -5,9 +5,10 @@ from ..layout import Cell, new_device
 
 NPN_PITCH = 5.8             # substrate ties of neighbours overlap (npnG2.f)
 NPN_Y = 3.4                 # ring bottom under the VEE rail
-EDGE = 3.6                  # first emitter from the cell edge
+EDGE_NPN = 3.6              # emitter from the cell edge
+EDGE_RES = 0.48             # resistor body from the cell edge, SalBlock clear of a neighbour
 TRANS_HALF = 2.45           # TRANS half width of npn13G2
-POLY_TO_TRANS = 1.45         # npnG2.d1, d2 and EXTB.c against the ring pSD
+POLY_TO_TRANS = 1.45        # npnG2.d1, d2 and EXTB.c against the ring pSD
 RES_PITCH = 1.44
 RES_WIDTH = 0.5
 
@@ -19,49 +20,62 @@ BASE_X = -1.6
 EMITTER_X = -0.75
 COLLECTOR_X = 0.5
 PIN_X = 2.4
+PIN_HALF = 1.5
+PIN_SPAN = (2.2, 9.5)       # clear of the rail stack pads on Metal2
+TRUNK_WIDTH = 0.2
 
-# rppd terminals, relative to the PCell origin
+# rppd and rhigh terminals, relative to the PCell origin
 HEAD_LOW = -0.28
 HEAD_HIGH = 0.28            # above the body
 HEAD_M1 = (0.02, 0.48)
 
-# NETLIST  (name, collector, base, emitter)
-MASTER = [("Q1", "MN", "QN", "MDE"), ("Q2", "M", "Q", "MDE"), ("Q5", "MDE", "CLKN", "ME"),
-          ("Q6", "MHE", "CLK", "ME"), ("Q3", "MN", "M", "MHE"), ("Q4", "M", "MN", "MHE")]
-SLAVE = [("Q7", "QN", "M", "SDE"), ("Q8", "Q", "MN", "SDE"), ("Q11", "SDE", "CLK", "SE"),
-         ("Q12", "SHE", "CLKN", "SE"), ("Q9", "QN", "Q", "SHE"), ("Q10", "Q", "QN", "SHE")]
-# (name, kind, low end, high end, length, origin y); a rail end is drawn in Metal1 to the rail.
+# TRANSISTORS  (name, collector, base, emitter)
+TRANSISTORS = {
+    "Q1": ("MN", "QN", "MDE"), "Q2": ("M", "Q", "MDE"), "Q3": ("MN", "M", "MHE"),
+    "Q4": ("M", "MN", "MHE"), "Q5": ("MDE", "CLKN", "ME"), "Q6": ("MHE", "CLK", "ME"),
+    "Q7": ("QN", "M", "SDE"), "Q8": ("Q", "MN", "SDE"), "Q9": ("QN", "Q", "SHE"),
+    "Q10": ("Q", "QN", "SHE"), "Q11": ("SDE", "CLK", "SE"), "Q12": ("SHE", "CLKN", "SE")}
+
+# RESISTORS  (name: kind, low end, high end, length, origin y); a rail end is drawn to the rail.
 # The keep-alive R4 and R8 is rhigh because about 24 kOhm keeps the held swing: with 4.2 kOhm
 # of rppd the holding latch kept only 21 mV at ss, as its data input always opposes it.
-RESISTORS = [("R3", "rppd", "VEE", "ME", "4.55u", 3.0), ("R4", "rhigh", "MDE", "MHE", "8u", 1.65),
-             ("R1", "rppd", "M", "VCC", "5.55u", 3.0), ("R2", "rppd", "MN", "VCC", "5.55u", 3.0),
-             ("R5", "rppd", "Q", "VCC", "5.55u", 3.0), ("R6", "rppd", "QN", "VCC", "5.55u", 3.0),
-             ("R8", "rhigh", "SDE", "SHE", "8u", 1.65), ("R7", "rppd", "VEE", "SE", "4.55u", 3.0)]
+RESISTORS = {
+    "R1": ("rppd", "M", "VCC", "5.55u", 3.0), "R2": ("rppd", "MN", "VCC", "5.55u", 3.0),
+    "R3": ("rppd", "VEE", "ME", "4.55u", 3.0), "R4": ("rhigh", "MDE", "MHE", "8u", 1.65),
+    "R5": ("rppd", "Q", "VCC", "5.55u", 3.0), "R6": ("rppd", "QN", "VCC", "5.55u", 3.0),
+    "R7": ("rppd", "VEE", "SE", "4.55u", 3.0), "R8": ("rhigh", "SDE", "SHE", "8u", 1.65)}
 
-TRUNKS = {"ME": 2.9, "SE": 2.9, "CLK": 3.45, "CLKN": 4.0,
-          "M": 5.0, "MN": 5.55, "Q": 6.1, "QN": 6.65,
-          "MDE": 7.2, "SDE": 7.2, "MHE": 8.2, "SHE": 8.2}
-PINS = {"CLKN": "Q5", "CLK": "Q6", "QN": "Q12", "Q": "Q9"}
-PIN_SPAN = (2.2, 9.2)
+# The clock pairs sit at the ends and the upper pairs of both latches meet at the loads in
+# the middle, so Q, QN, M and MN, which load the slowest nodes, stay short.
+ROW = ["R3", "R4", "Q5", "Q6", "Q4", "Q3", "Q1", "Q2", "R1", "R2", "R5", "R6",
+       "Q8", "Q7", "Q10", "Q9", "Q12", "Q11", "R8", "R7"]
+
+# Nets that switch in opposite directions never run on neighbouring trunks, to keep their
+# coupling out of the delay (Q follows M, so Q opposes MN). MDE must lie under MHE, and SDE
+# under SHE, for the keep-alive stubs.
+TRUNKS = {"ME": 2.9, "SE": 2.9, "CLK": 3.6,
+          "M": 5.0, "Q": 5.6, "MDE": 6.2, "SDE": 6.2, "MHE": 6.8, "SHE": 6.8,
+          "QN": 7.4, "MN": 8.0, "CLKN": 9.0}
+OPPOSED = [("Q", "QN"), ("M", "MN"), ("CLK", "CLKN"), ("Q", "MN"), ("QN", "M")]
+PINS = {"CLKN": "Q5", "CLK": "Q6", "QN": "Q7", "Q": "Q10"}
 
 
 def floorplan():
-    """x of every emitter and resistor, and the cell width."""
+    """x of every emitter and resistor body, and the cell width."""
     xs = {}
-    x = EDGE
-    for name, *_ in MASTER:
-        xs[name] = x
-        x += NPN_PITCH
-    x = x - NPN_PITCH + TRANS_HALF + POLY_TO_TRANS
-    for name, *_ in RESISTORS:
-        xs[name] = x
-        x += RES_PITCH
-    x = x - RES_PITCH + RES_WIDTH + POLY_TO_TRANS + TRANS_HALF
-    for name, *_ in SLAVE:
-        xs[name] = x
-        x += NPN_PITCH
-    width = tech.snap_up(x - NPN_PITCH + EDGE)
-    return xs, width
+    previous = None
+    for name in ROW:
+        resistor = name in RESISTORS
+        if previous is None:
+            x = EDGE_RES if resistor else EDGE_NPN
+        elif previous in RESISTORS:
+            x = xs[previous] + (RES_PITCH if resistor else RES_WIDTH + POLY_TO_TRANS + TRANS_HALF)
+        else:
+            x = xs[previous] + (TRANS_HALF + POLY_TO_TRANS if resistor else NPN_PITCH)
+        xs[name] = round(x, 3)
+        previous = name
+    last = xs[previous] + (RES_WIDTH + EDGE_RES if previous in RESISTORS else EDGE_NPN)
+    return xs, tech.snap_up(last)
 
 
 def build():
@@ -72,7 +86,7 @@ def build():
     terminals = []
 
     # TRANSISTORS
-    for name, collector, base, emitter in MASTER + SLAVE:
+    for name, (collector, base, emitter) in TRANSISTORS.items():
         x = xs[name]
         cell.place(npn, x, NPN_Y)
         cell.box("Metal1", x + BASE_X - 0.2, NPN_Y + BASE_Y - 0.16, x - 0.9, NPN_Y + BASE_Y + 0.16)
@@ -86,7 +100,7 @@ def build():
             terminals.append((emitter, x + EMITTER_X, NPN_Y))
 
     # RESISTORS
-    for name, kind, low, high, length, y0 in RESISTORS:
+    for name, (kind, low, high, length, y0) in RESISTORS.items():
         x = xs[name]
         device = new_device(cell, kind, w="0.5u", l=length)
         cell.place(device, x, y0)
@@ -118,14 +132,15 @@ def build():
     # PINS on the 0.48 um grid, joined to their trunks
     for net, beside in PINS.items():
         x = round((xs[beside] + PIN_X) / tech.WIDTH_GRID) * tech.WIDTH_GRID
-        cell.pin(net, "Metal2", x - tech.WIRE / 2, PIN_SPAN[0], x + tech.WIRE / 2, PIN_SPAN[1],
+        y = TRUNKS[net]
+        low, high = max(PIN_SPAN[0], y - PIN_HALF), min(PIN_SPAN[1], y + PIN_HALF)
+        cell.pin(net, "Metal2", x - tech.WIRE / 2, low, x + tech.WIRE / 2, high,
                  direction="OUTPUT" if net.startswith("Q") else "INPUT")
         cell.via("Metal2", x, TRUNKS[net])
         low, high = spans[net]
         spans[net] = (min(low, x), max(high, x))
 
     for net, (low, high) in spans.items():
-        cell.hwire("Metal3", TRUNKS[net], low, high)
+        cell.hwire("Metal3", TRUNKS[net], low, high, width=TRUNK_WIDTH)
 
-    npn_pitch = NPN_PITCH
-    return cell, {"width_um": width, "area_um2": round(cell.area, 3), "npn_pitch_um": npn_pitch}
+    return cell, {"width_um": width, "area_um2": round(cell.area, 3), "npn_pitch_um": NPN_PITCH}
