@@ -161,7 +161,9 @@ def main():
 
     for delay in slow["clk_q"]:
         print(f"clk_q_ps = {delay * 1e12:.2f}")
-    print(f"max_toggle_ghz = {rate / 1e9:.3f}")
+    # The row tff_toggle reads max_toggle_ghz clocked through jt_vtb_1. The ideal stand-in clock
+    # is printed under its own name until that cell exists, so it can never pass the row.
+    print(f"standin_toggle_ghz = {rate / 1e9:.3f}")
     print(f"energy_fj = {slow['energy'] * 1e15:.2f}")
     return 0
 

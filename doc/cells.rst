@@ -37,8 +37,26 @@ node above the off clock transistor near its on level, to keep its Vce under BVc
 rhigh of about 24 kOhm rather than a few kOhm of rppd, because its current is taken from
 the hold pair of a holding latch and costs about 6 mV of held swing per microampere.
 
-The cell has twelve npn13G2 and is 84.0 um wide (952.56 um2). Its current follows the
-clock high level, so it is characterised with the clock at the corner's ``vcs``.
+The cell has twelve npn13G2 and is 83.52 um wide (947.12 um2). Its current follows the
+clock high level, so it is characterised with the clock at the corner's ``vcs``. The row
+places the two clock pairs at the ends and the upper pairs of both latches around the
+loads in the middle, which keeps Q, QN, M and MN under 10 fF of wiring each.
+
+The figures below were printed by ``signoff sim signoff/jatrace.toml tff --corner C`` on
+the extracted cell, with an ideal differential clock at the corner's ``vcs`` levels
+(20 ps linear edges) and 10 fF on Q and on QN. The toggle rate is the highest rate at which
+an 8-edge burst after idle toggles Q on every rising edge, from six bisection steps.
+
+======  ==========  =======  ===========  ===========  ======
+Corner  Swing       Current  Clock to Q   Toggle rate  Energy
+======  ==========  =======  ===========  ===========  ======
+tt      275-298 mV  101 uA   91-93 ps     5.5 GHz      400 fJ
+ss      268-302 mV  92 uA    112-116 ps   4.5 GHz      330 fJ
+ff      281-300 mV  113 uA   75 ps        6.75 GHz     470 fJ
+======  ==========  =======  ===========  ===========  ======
+
+The swing range covers Q and QN in both clock states, and the lower end is the holding
+latch. Energy is taken from VCC per output toggle at a 1 GHz clock.
 
 jt_ref_1
 --------

@@ -128,7 +128,7 @@ First review
      - moderate
      - The goal is 2400 um2 per bit, and the flip-flop's floorplan was drawn first.
      - goal ``area_per_bit_um2``
-     - Planned, with jt_cnt4_1. jt_tff_1 is 84.0 um by 11.34 um (952.56 um2) at 5.8 um
+     - Planned, with jt_cnt4_1. jt_tff_1 is 83.52 um by 11.34 um (947.12 um2) at 5.8 um
        npn13G2 pitch.
    * - 13
      - At a 1 ps step the counter transients take about 70 CPU-minutes, over the sign-off
@@ -161,6 +161,28 @@ Found while building
        at or under 1.33 V (1.46 V with no keep-alive).
      - ``supply.held_swing_mv`` (``doc/supply.rst``), ``tff_swing``, and ``vce_max``
        once jt_cnt4_1 exists.
+
+   * - B2
+     - The first floorplan ran Q and QN (and M and MN) on neighbouring Metal3 trunks across
+       the whole cell. Extraction gave Q about 28 fF of wiring, 13.4 fF of it to QN, and
+       clock to Q into 10 fF was 161 ps at tt against 67 ps on the schematic.
+     - The clock pairs moved to the cell ends and the upper pairs of both latches to the
+       loads in the middle, and nets that switch in opposite directions never share
+       neighbouring trunks (unit test). Q now carries 8.7 fF and clock to Q is 91 to 93 ps.
+     - ``tff_clk_q``, ``tests/test_layout.py``
+   * - B3
+     - ``tff_clk_q`` (at most 60 ps) is missed by the circuit itself into the bench's
+       10 fF load: 67 ps at tt and 84 ps at ss on the schematic, 93 and 116 ps extracted.
+     - None yet. The row stays pending with its measured values. A lighter load, a
+       follower or more current per latch would each change the plan's levels or power,
+       so each needs a design review first.
+     - ``tff_clk_q``, pending
+   * - B4
+     - With a fixed stand-in clock, the toggle row passed (5.5, 4.5 and 6.75 GHz), although
+       the row is defined as clocked through jt_vtb_1.
+     - The bench prints the stand-in result as ``tff.standin_toggle_ghz``, so
+       ``tff_toggle`` stays pending until jt_vtb_1 drives the clock.
+     - ``tff_toggle``, pending
 
 Second review
 -------------

@@ -37,7 +37,7 @@ Every CML cell is a LEF CLASS BLOCK 11.34 µm high and a multiple of 0.48 µm wi
 
 | cell | width | area | npn13G2 pitch |
 |---|---|---|---|
-| jt_tff_1 | 84.0 µm | 952.6 µm² | 5.8 µm |
+| jt_tff_1 | 83.52 µm | 947.1 µm² | 5.8 µm |
 
 The area is the one that `make` reports and that `signoff run` prints as jt_tff_1.area_um2.
 
