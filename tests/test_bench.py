@@ -293,3 +293,8 @@ def test_tff_needs_signoff_settings(monkeypatch):
 def test_tff_stand_in_clock_fits_the_search():
     tff = tff_module()
     assert tff.EDGE <= 1 / (2 * tff.SEARCH[1])
+
+
+def test_stop_time_written_twice_is_dropped():
+    wave = bench.table(CASES / "wave_stop_twice.txt", ["v(clk)", "v(q)"])
+    assert list(wave["time"]) == [0.0, 1e-12, 2e-12]

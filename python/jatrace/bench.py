@@ -124,6 +124,10 @@ def table(path, columns):
         raise BenchError(f"{path} has a line of the wrong length")
     if not np.all(np.isfinite(rows)):
         raise BenchError(f"{path} holds a value that is not finite")
+
+    # ngspice can write the stop time twice; only that last repeat is dropped.
+    if len(rows) > 2 and rows[-1, 0] == rows[-2, 0]:
+        rows = rows[:-1]
     if np.any(np.diff(rows[:, 0]) <= 0):
         raise BenchError(f"{path}: time does not rise on every line")
     return {name: rows[:, index] for index, name in enumerate(["time", *columns])}
