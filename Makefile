@@ -25,7 +25,7 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice
 	signoff extract $(CONFIG) $*
 
 deps:
-	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
+	@$(PYTHON) -c "import pytest, liberty.parser" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest liberty-parser==0.0.29
 
 test: deps
 	$(PYTHON) -m pytest -q tests

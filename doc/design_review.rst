@@ -113,8 +113,9 @@ First review
      - moderate
      - Verilog built into ``build/verilog/`` and compared by ``[[rebuilt]]``.
      - the rebuilt check
-     - Open. The Verilog views are committed, but nothing writes ``build/verilog/`` and
-       the only ``[[rebuilt]]`` entry compares the LEF.
+     - Open. ``python/jatrace/verilog.py`` writes the timed model from ``verilog/src/``
+       and the typical Liberty, but no Liberty is characterised yet, so nothing writes
+       ``build/verilog/`` and the only ``[[rebuilt]]`` entry compares the LEF.
    * - 11
      - The circuits draw 540 to 640 uA per slice against 0.5 mA in the plan at the time of the review.
      - moderate
