@@ -144,7 +144,8 @@ def test_point_off_the_grid_fails(tmp_path, point):
     lambda text: text.replace("module jt_tff_1", "module jt_tff_2"),
     lambda text: text.replace("endmodule", "  specify\n  endspecify\nendmodule"),
     lambda text: "`timescale 1ns/1ps\n" + text,
-    lambda text: text.replace("input  CLK,", "CLK,")])
+    lambda text: text.replace("input  CLK,", "CLK,"),
+    lambda text: text.replace("CLK", "CK")])
 def test_source_fault_fails(tmp_path, edit):
     source = tmp_path / "jt_tff_1.v"
     source.write_text(edit(SOURCE.read_text()))

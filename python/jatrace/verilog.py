@@ -33,21 +33,20 @@ def _module(text, cell_name, source):
     return found[0].start(), found[0].end()
 
 
-def _outputs(module, source):
-    """Output ports of an ANSI port list."""
+def _ports(module, source):
+    """{port: direction} of an ANSI port list."""
     header = re.match(r"(?s)module\s+\w+\s*(?:#\s*\(.*?\)\s*)?\((.*?)\)\s*;", module)
     if not header:
         raise VerilogError(f"{source}: no port list")
-    outputs, direction = [], None
+    ports, direction = {}, None
     for port in header.group(1).split(","):
         words = re.findall(r"[A-Za-z_][\w$]*", re.sub(r"\[[^\]]*\]", " ", port))
         if words and words[0] in ("input", "output", "inout"):
             direction = words[0]
         if not words or direction is None:
             raise VerilogError(f"{source}: port {port.strip()!r} has no direction (only ANSI port lists are read)")
-        if direction == "output":
-            outputs.append(words[-1])
-    return outputs
+        ports[words[-1]] = direction
+    return ports
 
 
 # LIBERTY TABLES
@@ -93,8 +92,11 @@ def _entry(arc, name, templates, point, where):
     return float(values[row, column]), float(index_1[row]), float(index_2[column])
 
 
-def _paths(cell, outputs, templates, point, where):
+def _paths(cell, ports, templates, point, where):
     """Specify lines, and the (transition, load) that every delay was read at."""
+    outputs = [port for port, direction in ports.items() if direction == "output"]
+    if not outputs:
+        raise VerilogError(f"{where}: the module has no outputs")
     pins = {pin.args[0]: pin for pin in cell.get_groups("pin")}
     lines, read_at = [], set()
 
@@ -115,6 +117,8 @@ def _paths(cell, outputs, templates, point, where):
         for arc in arcs:
             related, kind = _text(arc["related_pin"]), _text(arc["timing_type"] or "combinational")
             at = f"{where} arc {related} to {output}"
+            if ports.get(related) != "input":
+                raise VerilogError(f"{at}: {related} is no input of the module")
             if kind not in EDGES:
                 raise VerilogError(f"{at}: timing_type {kind} has no path form here")
             if "when" in arc:
@@ -149,11 +153,9 @@ def write(cell_name, library, source, point):
         raise VerilogError(str(error)) from None
 
     start, end = _module(text, cell_name, source)
-    outputs = _outputs(text[start:end], source)
-    if not outputs:
-        raise VerilogError(f"{source}: module {cell_name} has no outputs")
+    ports = _ports(text[start:end], source)
     library_name, cell, templates = _cell(liberty_text, cell_name, library)
-    lines, (transition, load) = _paths(cell, outputs, templates, tuple(point), f"{library} cell {cell_name}")
+    lines, (transition, load) = _paths(cell, ports, templates, tuple(point), f"{library} cell {cell_name}")
 
     close = end - len("endmodule")
     specify = "  specify\n" + "\n".join(lines) + "\n  endspecify\n\n"
