@@ -4,15 +4,19 @@ export PDK_ROOT
 export PYTHONPATH := $(CURDIR)/python
 
 CELLS := jt_tff_1 jt_tff_1_pair
+LIBRARY_CELLS := jt_tff_1
+CORNERS := tt ss ff
 CONFIG := signoff/jatrace.toml
 
 GDS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 GENERATOR := $(wildcard python/jatrace/*.py python/jatrace/cells/*.py)
+LIBERTY := $(CORNERS:%=build/lib/jatrace_%.lib)
+VERILOG := $(LIBRARY_CELLS:%=build/verilog/%.v)
 
-.PHONY: all views extract deps test signoff check clean
+.PHONY: all views extract liberty verilog deps test signoff check clean
 
-all: views extract
+all: views extract liberty verilog
 
 views: $(GDS)
 
@@ -23,6 +27,21 @@ extract: $(EXTRACTED)
 
 build/extracted/%.spice: build/gds/%.gds cells/%.spice
 	signoff extract $(CONFIG) $*
+
+liberty: $(LIBERTY)
+
+# Each corner runs its ngspice jobs on every core, so corners go one after another.
+.NOTPARALLEL: $(LIBERTY:%.lib=%.json)
+build/lib/jatrace_%.json: $(EXTRACTED) $(LIBRARY_CELLS:%=cells/%.toml) python/jatrace/characterise.py python/jatrace/bench.py
+	$(PYTHON) -m jatrace.characterise $* $(LIBRARY_CELLS)
+
+build/lib/jatrace_%.lib: build/lib/jatrace_%.json python/jatrace/liberty.py
+	$(PYTHON) -m jatrace.liberty $< $@
+
+verilog: $(VERILOG)
+
+build/verilog/%.v: verilog/src/%.v build/lib/jatrace_tt.lib python/jatrace/verilog.py | deps
+	$(PYTHON) -m jatrace.verilog $* build/lib/jatrace_tt.lib $< $@
 
 deps:
 	@$(PYTHON) -c "import pytest, liberty.parser" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest liberty-parser==0.0.29
