@@ -9,8 +9,8 @@ stands.
 Only jt_tff_1 is built, together with jt_tff_1_pair, two abutted flip-flops extracted
 with wire resistance as a trial. A full ``signoff run signoff/jatrace.toml`` of this
 tree passes lock, and drc, lvs, pex, lef, original, logic and rebuilt on both cells.
-The liberty and arcs checks are not applicable until a corner has a Liberty file. On the
-extracted flip-flop there are two benches, ``tff`` for the ``tff_*`` rows and ``supply``
+Each corner has a Liberty file of jt_tff_1, and the liberty and arcs checks pass on it. On
+the extracted flip-flop there are two benches, ``tff`` for the ``tff_*`` rows and ``supply``
 (``doc/supply.rst``). Everything marked "planned" comes with a later cell.
 
 First review
@@ -113,9 +113,9 @@ First review
      - moderate
      - Verilog built into ``build/verilog/`` and compared by ``[[rebuilt]]``.
      - the rebuilt check
-     - Open. ``python/jatrace/verilog.py`` writes the timed model from ``verilog/src/``
-       and the typical Liberty, but no Liberty is characterised yet, so nothing writes
-       ``build/verilog/`` and the only ``[[rebuilt]]`` entry compares the LEF.
+     - Covered. ``make`` writes ``build/verilog/jt_tff_1.v`` from ``verilog/src/`` and
+       the typical Liberty, and ``[[rebuilt]]`` compares it, the LEF and the three
+       Liberty files with the committed copies.
    * - 11
      - The circuits draw 540 to 640 uA per slice against 0.5 mA in the plan at the time of the review.
      - moderate

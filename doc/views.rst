@@ -6,8 +6,8 @@ writers turn it into the timing views: ``python/jatrace/liberty.py`` writes the 
 library of the corner, and ``python/jatrace/verilog.py`` adds delays from the typical
 Liberty to the behavioural Verilog of a cell. Both are run from the command line::
 
-    python -m jatrace.liberty MODEL.json build/lib/tt/jatrace_tt.lib
-    python -m jatrace.verilog jt_tff_1 build/lib/tt/jatrace_tt.lib verilog/src/jt_tff_1.v \
+    python -m jatrace.liberty MODEL.json build/lib/jatrace_tt.lib
+    python -m jatrace.verilog jt_tff_1 build/lib/jatrace_tt.lib verilog/src/jt_tff_1.v \
         build/verilog/jt_tff_1.v --point 1 1
 
 The Verilog writer and the unit tests read Liberty through the PyPI package
@@ -71,6 +71,3 @@ Liberty file and the transition and load of that point, and every arc of the cel
 have the same values there. The writer stops if a module output has no arc in Liberty, an
 arc has no ``cell_rise`` or ``cell_fall``, an arc is conditional, or an input carries a
 constraint arc.
-
-No Liberty of jt_tff_1 has been characterised yet, so ``verilog/jt_tff_1.v`` is still a
-copy of its source until the first typical library is committed.

@@ -25,7 +25,7 @@ Each gate switches 100 µA, set by VRE = 0.25 V on an rppd emitter resistor of 2
 
 | cell | function | signal pins | state |
 |---|---|---|---|
-| jt_tff_1 | LSG master-slave toggle flip-flop, toggles on the rising edge of CLK | CLK, CLKN (VTB levels); Q, QN (LCML) | layout, schematic, LEF, Verilog; Liberty not yet |
+| jt_tff_1 | LSG master-slave toggle flip-flop, toggles on the rising edge of CLK | CLK, CLKN (VTB levels); Q, QN (LCML) | layout, schematic, LEF, Liberty at tt, ss and ff, timed Verilog |
 | jt_ref_1 | reference generator | VBB, VCS (outputs) | planned |
 | jt_vtb_1 | VEE-traced buffer, the clock driver | A, AN; Y, YN | planned |
 | jt_or3_1 | LCML 3-input OR/NOR | A, B, C; Y, YN | planned |
@@ -33,7 +33,7 @@ Each gate switches 100 µA, set by VRE = 0.25 V on an rppd emitter resistor of 2
 | jt_cml2cmos_out_1 | CML-to-CMOS converter, CoreSite output cell | P, N; Y | planned |
 | jt_cnt4_1 | tiled 4-bit counter | A, B, C; P0 to P3, N0 to N3 | planned |
 
-Every CML cell is a LEF CLASS BLOCK 11.34 µm high and a multiple of 0.48 µm wide, with VEE on Metal1 (y = 0 to 1.0 µm) and Metal5 (0 to 2.0 µm), VCC on Metal1 (10.34 to 11.34 µm) and Metal5 (9.34 to 11.34 µm), via stacks at most 10 µm apart, and the VCS and VBB tracks on Metal3 at y = 1.47 and 9.87 µm, all from edge to edge. Signal pins are on Metal2 on the 0.48 µm grid. doc/cells.rst describes each cell, and doc/views.rst the Liberty and Verilog writers.
+Every CML cell is a LEF CLASS BLOCK 11.34 µm high and a multiple of 0.48 µm wide, with VEE on Metal1 (y = 0 to 1.0 µm) and Metal5 (0 to 2.0 µm), VCC on Metal1 (10.34 to 11.34 µm) and Metal5 (9.34 to 11.34 µm), via stacks at most 10 µm apart, and the VCS and VBB tracks on Metal3 at y = 1.47 and 9.87 µm, all from edge to edge. Signal pins are on Metal2 on the 0.48 µm grid. doc/cells.rst describes each cell, doc/characterisation.rst how the Liberty is measured, and doc/views.rst the Liberty and Verilog writers.
 
 | cell | width | area | npn13G2 pitch |
 |---|---|---|---|
@@ -43,7 +43,7 @@ The area is the one that `make` reports and that `signoff run` prints as jt_tff_
 
 ## Build and check
 
-    make          # layouts, LEF and extracted netlists in build/
+    make          # layouts, LEF, extracted netlists, Liberty and Verilog in build/
     make check    # unit tests, then signoff run signoff/jatrace.toml
 
 The project needs the IHP SG13G2 kit in $PDK_ROOT, KLayout with its Python module ($PYTHON_EXE), ngspice, Magic, Netgen and the `signoff` command, which is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is a row of signoff/pending, the list of what is not built or not met yet, which every run prints. `.ci/run` installs the packages that the build uses and then runs both commands.
@@ -52,7 +52,7 @@ The project needs the IHP SG13G2 kit in $PDK_ROOT, KLayout with its Python modul
 |---|---|
 | cells/ | schematics, written apart from the layouts |
 | python/jatrace/ | layout generators, LEF, Liberty and Verilog writers, bench helpers |
-| lef/, verilog/ | committed views, compared with the rebuilt ones by signoff |
+| lef/, lib/, verilog/ | committed views (generated), compared with the rebuilt ones by signoff |
 | verilog/src/ | behavioural models, to which the Verilog writer adds Liberty delays |
 | benches/ | testbenches of the spec rows |
 | signoff/ | configuration, the locked limits and the pending list |
