@@ -1,6 +1,7 @@
 import pytest
 
 from jatrace import tech
+from jatrace import row
 from jatrace.cells import jt_tff_1
 from jatrace.layout import Cell
 
@@ -18,12 +19,12 @@ def test_flip_flop_floorplan():
 def test_resistors_clear_the_transistors():
     xs, width = jt_tff_1.floorplan()
     for name in jt_tff_1.RESISTORS:
-        body = (xs[name], xs[name] + jt_tff_1.RES_WIDTH)
-        assert body[0] >= jt_tff_1.EDGE_RES - 1e-9 and body[1] <= width - jt_tff_1.EDGE_RES + 1e-9
+        body = (xs[name], xs[name] + row.RES_WIDTH)
+        assert body[0] >= row.EDGE_RES - 1e-9 and body[1] <= width - row.EDGE_RES + 1e-9
         for device in jt_tff_1.TRANSISTORS:
-            trans = (xs[device] - jt_tff_1.TRANS_HALF, xs[device] + jt_tff_1.TRANS_HALF)
+            trans = (xs[device] - row.TRANS_HALF, xs[device] + row.TRANS_HALF)
             gap = max(body[0] - trans[1], trans[0] - body[1])
-            assert gap >= jt_tff_1.POLY_TO_TRANS - 1e-9, (name, device)
+            assert gap >= row.POLY_TO_TRANS - 1e-9, (name, device)
 
 
 def test_complementary_trunks_are_not_neighbours():
@@ -34,8 +35,8 @@ def test_complementary_trunks_are_not_neighbours():
 
 
 def test_every_net_has_one_trunk_height():
-    nets = {net for terminals in jt_tff_1.TRANSISTORS.values() for net in terminals}
-    nets |= {net for _, low, high, *_ in jt_tff_1.RESISTORS.values() for net in (low, high)}
+    nets = {net for device in jt_tff_1.TRANSISTORS.values() for net in (device.collector, device.base, device.emitter)}
+    nets |= {net for device in jt_tff_1.RESISTORS.values() for net in (device.low, device.high)}
     assert nets - set(tech.RAILS) == set(jt_tff_1.TRUNKS)
 
 

@@ -1,0 +1,191 @@
+"""One row of npn13G2 and resistors between the rails, wired by Metal2 stubs to Metal3 trunks."""
+
+from dataclasses import dataclass
+
+from . import tech
+from .layout import Cell, new_device
+
+NPN_Y = 3.4                 # ring bottom under the VEE rail
+EDGE_NPN = 3.35 + 0.25      # ring pSD 0.25 um inside the cell edge
+EDGE_RES = 0.48             # resistor body from the cell edge, SalBlock clear of a neighbour
+RING_OVERLAP = 0.9          # neighbouring substrate ties share one bar (npnG2.f)
+RING_LEFT = 3.35            # pSD of the substrate tie, left of the first emitter
+FINGER = 1.85               # emitter pitch of a multi-emitter npn13G2
+TRANS_HALF = 2.45           # TRANS beyond the outer emitters
+POLY_TO_TRANS = 1.45        # npnG2.d1, d2 and EXTB.c against the ring pSD
+RES_PITCH = 1.44
+RES_WIDTH = 0.5
+
+# npn13G2 terminals, relative to the first emitter
+BASE_Y = -1.14
+COLLECTOR_Y = {1: 1.13, 2: 1.24}
+EMITTER_PAD_Y = (-0.785, 0.77)
+BASE_X = -1.6
+EMITTER_X = -0.75
+COLLECTOR_X = 0.5
+VEE_TAP_Y = 0.5             # emitter strap ends on the VEE rail here
+
+# rppd and rhigh terminals, relative to the PCell origin
+HEAD_LOW = -0.28
+HEAD_HIGH = 0.28            # above the body
+HEAD_M1 = (0.02, 0.48)
+
+TRUNK_WIDTH = 0.2
+PIN_X = 2.4
+PIN_HALF = 1.5
+PIN_SPAN = (2.2, 9.5)       # clear of the rail stack pads on Metal2
+
+
+@dataclass(frozen=True)
+class Npn:
+    collector: str
+    base: str
+    emitter: str
+    nx: int = 1
+
+    @property
+    def right(self):
+        return RING_LEFT + FINGER * (self.nx - 1)
+
+    @property
+    def trans_right(self):
+        return TRANS_HALF + FINGER * (self.nx - 1)
+
+
+@dataclass(frozen=True)
+class Resistor:
+    kind: str
+    low: str                # net at the bottom head
+    high: str               # net at the top head
+    length: str
+    y0: float               # origin of the body
+
+    @property
+    def top(self):
+        return self.y0 + float(self.length[:-1])
+
+
+class RowError(ValueError):
+    pass
+
+
+def floorplan(row, devices):
+    """x of every emitter and resistor body, and the cell width."""
+    xs = {}
+    previous = None
+    for name in row:
+        device = devices[name]
+        resistor = isinstance(device, Resistor)
+        if previous is None:
+            x = EDGE_RES if resistor else EDGE_NPN
+        elif isinstance(devices[previous], Resistor):
+            x = xs[previous] + (RES_PITCH if resistor else RES_WIDTH + POLY_TO_TRANS + TRANS_HALF)
+        else:
+            last = devices[previous]
+            x = xs[previous] + (last.trans_right + POLY_TO_TRANS if resistor
+                                else last.right + RING_LEFT - RING_OVERLAP)
+        xs[name] = round(x, 3)
+        previous = name
+    device = devices[previous]
+    end = xs[previous] + (RES_WIDTH + EDGE_RES if isinstance(device, Resistor) else device.right + 0.25)
+    if sorted(row) != sorted(devices):
+        raise RowError("the row and the devices do not name the same devices")
+    return xs, tech.snap_up(end)
+
+
+def build(name, row, devices, trunks, pins, bias_pins=(), ties=()):
+    """Draw the row and wire it; returns the cell, the x positions and the trunk spans."""
+    xs, width = floorplan(row, devices)
+    cell = Cell(name, width)
+    cell.frame(bias_pins=bias_pins)
+    terminals = []
+    npns = {}
+
+    # TRANSISTORS
+    for label in row:
+        device = devices[label]
+        if not isinstance(device, Npn):
+            continue
+        if device.nx not in npns:
+            npns[device.nx] = new_device(cell, "npn13G2", nx=device.nx)
+        x = xs[label]
+        cell.place(npns[device.nx], x, NPN_Y)
+        base_y, collector_y = NPN_Y + BASE_Y, NPN_Y + COLLECTOR_Y[device.nx]
+        cell.box("Metal1", x + BASE_X - 0.2, base_y - 0.16, x - 0.9, base_y + 0.16)
+        cell.via("Metal1", x + BASE_X, base_y, lower_pad=0)
+        cell.via("Metal1", x + COLLECTOR_X, collector_y, lower_pad=0)
+        terminals.append((device.collector, x + COLLECTOR_X, collector_y))
+        if device.base in tech.TRACKS:
+            track = tech.TRACKS[device.base]
+            cell.vwire("Metal2", x + BASE_X, base_y, track.centre)
+            cell.via("Metal2", x + BASE_X, track.centre)
+        else:
+            terminals.append((device.base, x + BASE_X, base_y))
+        if device.emitter == "VEE":
+            cell.vwire("Metal2", x, NPN_Y, VEE_TAP_Y)
+            cell.via("Metal1", x, VEE_TAP_Y, lower_pad=0)
+        elif trunks[device.emitter] < NPN_Y + EMITTER_PAD_Y[1]:
+            terminals.append((device.emitter, x, trunks[device.emitter]))
+        else:
+            terminals.append((device.emitter, x + EMITTER_X, NPN_Y))
+
+    # RESISTORS
+    heads = {}
+    for label in row:
+        device = devices[label]
+        if not isinstance(device, Resistor):
+            continue
+        x = xs[label]
+        cell.place(new_device(cell, device.kind, w="0.5u", l=device.length), x, device.y0)
+        centre = x + RES_WIDTH / 2
+        for net, y in ((device.low, device.y0 + HEAD_LOW), (device.high, device.top + HEAD_HIGH)):
+            if net in tech.RAILS:
+                rail = tech.RAILS[net][0]
+                edge = rail.y1 if net == "VEE" else rail.y0
+                cell.box("Metal1", x + HEAD_M1[0], min(y, edge), x + HEAD_M1[1], max(y, edge))
+            elif net in trunks:
+                cell.via("Metal1", centre, y, lower_pad=0)
+                terminals.append((net, centre, y))
+            else:
+                heads.setdefault(net, []).append((x, y))
+
+    # SERIES LINKS between neighbouring resistor heads at one height
+    for net, ends in heads.items():
+        if len(ends) != 2 or abs(ends[0][1] - ends[1][1]) > 1e-9:
+            raise RowError(f"{name}: net {net} has no trunk and is not two heads at one height")
+        (x0, y), (x1, _) = sorted(ends)
+        if x1 - x0 > RES_PITCH + 1e-9:
+            raise RowError(f"{name}: the heads of {net} are not in neighbouring columns")
+        cell.box("Metal1", x0 + HEAD_M1[0], y - 0.15, x1 + HEAD_M1[1], y + 0.15)
+
+    # SUBSTRATE TIES under the VEE rail
+    if ties:
+        tie = new_device(cell, "ptap1", w="0.78u", l="0.78u")
+        for label in ties:
+            cell.place(tie, xs[label] - 0.14, tech.VEE_M1.y0 + 0.11)
+
+    # TRUNKS AND STUBS
+    spans = {}
+    for net, x, y in terminals:
+        trunk = trunks[net]
+        cell.vwire("Metal2", x, y, trunk)
+        cell.via("Metal2", x, trunk)
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+
+    # PINS on the 0.48 um grid, joined to their trunks
+    for net, (beside, direction) in pins.items():
+        x = round((xs[beside] + PIN_X) / tech.WIDTH_GRID) * tech.WIDTH_GRID
+        y = trunks[net]
+        low, high = max(PIN_SPAN[0], y - PIN_HALF), min(PIN_SPAN[1], y + PIN_HALF)
+        cell.pin(net, "Metal2", x - tech.WIRE / 2, low, x + tech.WIRE / 2, high, direction=direction)
+        cell.via("Metal2", x, y)
+        low, high = spans[net]
+        spans[net] = (min(low, x), max(high, x))
+
+    return cell, xs, spans
+
+
+def draw_trunks(cell, trunks, spans):
+    for net, (low, high) in spans.items():
+        cell.hwire("Metal3", trunks[net], low, high, width=TRUNK_WIDTH)
