@@ -49,6 +49,15 @@ class Cell:
         low, high = min(x0, x1), max(x0, x1)
         self.box(metal, low - width / 2, y - width / 2, high + width / 2, y + width / 2)
 
+    def top_via(self, x, y):
+        """TopVia1 on a Metal5 island, with a TopMetal1 pad of the least TopMetal1 width."""
+        half = tech.TOP_VIA / 2
+        self.box("TopVia1", x - half, y - half, x + half, y + half)
+        island = half + tech.TOP_VIA_M5
+        self.box("Metal5", x - island, y - island, x + island, y + island)
+        pad = tech.TOP_METAL_WIDTH / 2
+        self.box("TopMetal1", x - pad, y - pad, x + pad, y + pad)
+
     # PINS
     def pin(self, net, metal, x0, y0, x1, y1, use="SIGNAL", direction="INOUT", label=True):
         self.box(metal, x0, y0, x1, y1)

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from . import tech
 
-ROUTING = tech.METALS
+ROUTING = tech.ROUTING
 USES = {"SIGNAL", "POWER", "GROUND", "ANALOG"}
 DIRECTIONS = {"INPUT", "OUTPUT", "INOUT"}
 

@@ -175,7 +175,8 @@ def build(name, row, devices, trunks, pins, bias_pins=(), ties=()):
 
     # PINS on the 0.48 um grid, joined to their trunks
     for net, (beside, direction) in pins.items():
-        x = round((xs[beside] + PIN_X) / tech.WIDTH_GRID) * tech.WIDTH_GRID
+        offset = PIN_X + FINGER * (devices[beside].nx - 1) if isinstance(devices[beside], Npn) else PIN_X
+        x = round((xs[beside] + offset) / tech.WIDTH_GRID) * tech.WIDTH_GRID
         y = trunks[net]
         low, high = max(PIN_SPAN[0], y - PIN_HALF), min(PIN_SPAN[1], y + PIN_HALF)
         cell.pin(net, "Metal2", x - tech.WIRE / 2, low, x + tech.WIRE / 2, high, direction=direction)
@@ -189,3 +190,58 @@ def build(name, row, devices, trunks, pins, bias_pins=(), ties=()):
 def draw_trunks(cell, trunks, spans):
     for net, (low, high) in spans.items():
         cell.hwire("Metal3", trunks[net], low, high, width=TRUNK_WIDTH)
+
+
+# SPEED-UP CAPACITORS
+M4_PAD = 0.4                # Metal4 landing pad, over the 0.144 um2 minimum area (M4.d)
+
+
+def stack(cell, x, y):
+    """Via3 and Via4 from a Metal3 trunk up to Metal5."""
+    cell.via("Metal3", x, y)
+    cell.via("Metal4", x, y)
+    cell.box("Metal4", x - M4_PAD / 2, y - M4_PAD / 2, x + M4_PAD / 2, y + M4_PAD / 2)
+
+
+MIM_PLATE = 0.6             # Metal5 bottom plate beyond the MIM (Mim.b)
+MIM_TOP_METAL = (0.53, 0.28)   # TopMetal1 inside the MIM, x and y
+ISLAND_GAP = 0.3            # Metal5 island to the bottom plate
+
+
+def speedup_cap(cell, x, y, w, l, bottom, top, bottom_x, island_side, trunks, spans):
+    """cap_cmim with its MIM at (x, y); bottom plate on net `bottom`, top plate on net `top`.
+
+    The bottom plate drops to its trunk at bottom_x. The top plate is strapped in TopMetal1
+    to a Metal5 island beside the plate (island_side -1 left, 1 right), which drops to the
+    trunk of `top`.
+    """
+    width, length = float(w[:-1]), float(l[:-1])
+    cell.place(new_device(cell, "cmim", w=w, l=l), x, y)
+    plate = (x - MIM_PLATE, y - MIM_PLATE, x + width + MIM_PLATE, y + length + MIM_PLATE)
+    if plate[1] < tech.VEE_M5.y1 + tech.MIN_SPACE["Metal5"] or plate[3] > tech.VCC_M5.y0 - tech.MIN_SPACE["Metal5"]:
+        raise RowError(f"{cell.name}: the MIM plate at y {plate[1]:.3f} to {plate[3]:.3f} leaves the space between the Metal5 rails")
+
+    # bottom plate down to its trunk
+    level = trunks[bottom]
+    if not plate[0] < bottom_x < plate[2]:
+        raise RowError(f"{cell.name}: the drop of {bottom} at x {bottom_x} is not under the plate")
+    stack(cell, bottom_x, level)
+    low, high = spans[bottom]
+    spans[bottom] = (min(low, bottom_x), max(high, bottom_x))
+
+    # top plate through an island beside the plate
+    level = trunks[top]
+    reach = tech.TOP_VIA / 2 + tech.TOP_VIA_M5
+    island = plate[0] - ISLAND_GAP - reach if island_side < 0 else plate[2] + ISLAND_GAP + reach
+    inner = (y + MIM_TOP_METAL[1], y + length - MIM_TOP_METAL[1])
+    pad = tech.TOP_METAL_WIDTH / 2
+    if not inner[0] <= level - pad and level + pad <= inner[1]:
+        raise RowError(f"{cell.name}: the trunk of {top} at {level} does not meet the top plate's TopMetal1")
+    stack(cell, island, level)
+    cell.top_via(island, level)
+    if island_side < 0:
+        cell.box("TopMetal1", island - pad, level - pad, x + MIM_TOP_METAL[0] + pad, level + pad)
+    else:
+        cell.box("TopMetal1", x + width - MIM_TOP_METAL[0] - pad, level - pad, island + pad, level + pad)
+    low, high = spans[top]
+    spans[top] = (min(low, island), max(high, island))

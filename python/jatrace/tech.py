@@ -53,12 +53,16 @@ LAYERS = {
     "Metal4": (50, 0),
     "Via4": (66, 0),
     "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "MIM": (36, 0),
     "prBoundary": (189, 4),
 }
 PIN_DATATYPE = 2
 TEXT_DATATYPE = 25
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+ROUTING = METALS + ["TopMetal1"]   # every layer an abstract covers
 VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
 
 # WIDTHS AND SPACINGS (kit rules M1.a/b, Mn.a/b, V1.a/b, V1.c/c1, Vn.c/c1)
@@ -67,6 +71,11 @@ MIN_SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Me
 VIA_SIZE = 0.19
 VIA_SPACE = 0.22
 VIA_ENCLOSURE_END = 0.05
+
+# TOP VIA AND TOP METAL (TV1.a, TV1.c, TV1.d, TM1.a, TM1.b)
+TOP_VIA = 0.42
+TOP_VIA_M5 = 0.1
+TOP_METAL_WIDTH = 1.64
 
 # ROUTING
 WIRE = 0.3                  # signal wire width on Metal2 and Metal3
