@@ -8,9 +8,8 @@ from pathlib import Path
 from jatrace import bench
 from jatrace.bench import BenchError
 
-CLOCK_SWING = 0.23          # VTB levels, high at the corner's vcs
 LCML_SWING = 0.3
-EDGE = 20e-12               # stand-in clock, linear 0 to 100 %
+EDGE = 30e-12               # LCML drive into jt_vtb_1, linear 0 to 100 %
 LOAD = 10e-15               # on Q and on QN: the next slice's VTB input and the converter input, with wiring
 HYSTERESIS = 0.05           # differential output that counts as a decided state
 BURST = 8                   # rising clock edges in a burst
@@ -21,7 +20,7 @@ SETTLE = 10e-9              # length of each static run
 SETTLE_CHECK = 3e-9         # static levels are compared this long before the end
 SETTLED_VOLTS = 1e-3
 SETTLED_SHARE = 0.005
-SEARCH = (2e9, 18e9)        # toggle search range, within the stand-in's triangle limit of 1 / (2 EDGE)
+SEARCH = (2e9, 14e9)        # toggle search range, within the drive's triangle limit of 1 / (2 EDGE)
 
 
 # CORNER
@@ -39,12 +38,17 @@ def environment():
 
 
 def deck(corner, title, sources, control):
+    # The clock comes through jt_vtb_1 on a supply of its own, so i(vcc) is the flip-flop's alone.
+    # Its VCS is a source at the corner's vcs until the reference cell exists.
     return "\n".join([
         f"* jt_tff_1 {title} at {corner['corner']}",
         f".include \"{corner['header']}\"",
         f".include \"{corner['netlist']}\"",
         "xdut clk clkn q qn vcc 0 jt_tff_1",
+        "xclock a an clk clkn vcs vccclock 0 jt_vtb_1",
         "vcc vcc 0 {vdd}",
+        "vccclock vccclock 0 {vdd}",
+        "vvcs vcs 0 {vcs}",
         *sources,
         f"cq q 0 {LOAD:g}",
         f"cqn qn 0 {LOAD:g}",
@@ -64,14 +68,14 @@ def initial(vdd, q_high, m_high):
 
 # STATIC LEVELS
 def static(corner, clock_high, q_high):
-    low, high = corner["vcs"] - CLOCK_SWING, corner["vcs"]
+    low, high = corner["vdd"] - LCML_SWING, corner["vdd"]
     clock, clock_bar = (high, low) if clock_high else (low, high)
 
     # The master follows QN while the clock is low and holds while it is high, when the slave has copied it.
     # A plain operating point with .nodeset can land on the balanced state, so the state is set by .ic and
     # held through a transient until it settles.
     m_high = q_high if clock_high else not q_high
-    sources = [f"vclk clk 0 {clock:.6f}", f"vclkn clkn 0 {clock_bar:.6f}", initial(corner["vdd"], q_high, m_high)]
+    sources = [f"va a 0 {clock:.6f}", f"van an 0 {clock_bar:.6f}", initial(corner["vdd"], q_high, m_high)]
     control = [f"tran 1p {SETTLE:.6e} 0 {bench.MAX_STEP:g}"]
     for name, expression in (("vq", "v(q)"), ("vqn", "v(qn)"), ("supply", "i(vcc)")):
         control += [f"meas tran {name} find {expression} at={SETTLE:.6e}",
@@ -93,33 +97,38 @@ def static(corner, clock_high, q_high):
 def burst(corner, name, rate):
     period = 1 / rate
     points = bench.burst(IDLE, period, BURST, EDGE, max(TAIL, period))
-    low, high = corner["vcs"] - CLOCK_SWING, corner["vcs"]
+    low, high = corner["vdd"] - LCML_SWING, corner["vdd"]
     start = IDLE + EDGE / 2
-    sources = [f"vclk clk 0 {bench.pwl(points, low, high)}",
-               f"vclkn clkn 0 {bench.pwl(points, high, low)}",
+    sources = [f"va a 0 {bench.pwl(points, low, high)}",
+               f"van an 0 {bench.pwl(points, high, low)}",
                initial(corner["vdd"], False, True)]
     control = [f"tran 1p {points[-1][0]:.6e} 0 {bench.MAX_STEP:g}",
                f"meas tran charge integ i(vcc) from={start:.6e} to={start + BURST * period:.6e}",
                "set wr_singlescale", "set wr_vecnames",
-               "wrdata wave.txt v(clk) v(clkn) v(q) v(qn)"]
+               "wrdata wave.txt v(a) v(an) v(clk) v(clkn) v(q) v(qn)"]
     folder = Path(corner["dir"], name)
     text = bench.run(folder, deck(corner, name, sources, control))
 
-    wave = bench.table(folder / "wave.txt", ["v(clk)", "v(clkn)", "v(q)", "v(qn)"])
+    wave = bench.table(folder / "wave.txt", ["v(a)", "v(an)", "v(clk)", "v(clkn)", "v(q)", "v(qn)"])
     time, output = wave["time"], wave["v(q)"] - wave["v(qn)"]
+    drive = bench.crossings(time, wave["v(a)"] - wave["v(an)"], 0.0, 1)
+    if len(drive) != BURST:
+        raise BenchError(f"{name}: the drive crossed upwards {len(drive)} times, not {BURST}")
     edges = bench.crossings(time, wave["v(clk)"] - wave["v(clkn)"], 0.0, 1)
-    if len(edges) != BURST:
-        raise BenchError(f"{name}: the clock crossed upwards {len(edges)} times, not {BURST}")
-    return {"text": text, "time": time, "output": output, "edges": edges, "period": period, "start": start}
+    return {"text": text, "time": time, "output": output, "drive": drive, "edges": edges,
+            "period": period, "start": start}
 
 
 def toggles(corner, step, rate):
+    # Judged on the drive edges, so a clock edge that jt_vtb_1 fails to deliver is a failure.
     run = burst(corner, f"toggle_{step}_{rate / 1e9:.3f}ghz", rate)
-    return not bench.toggle_failure(run["time"], run["output"], run["edges"], HYSTERESIS)
+    return not bench.toggle_failure(run["time"], run["output"], run["drive"], HYSTERESIS)
 
 
 def slow_burst(corner):
     run = burst(corner, "burst_1ghz", ENERGY_RATE)
+    if len(run["edges"]) != BURST:
+        raise BenchError(f"at {ENERGY_RATE / 1e9:g} GHz the clock crossed upwards {len(run['edges'])} times, not {BURST}")
     if failure := bench.toggle_failure(run["time"], run["output"], run["edges"], HYSTERESIS):
         raise BenchError(f"at {ENERGY_RATE / 1e9:g} GHz {failure}")
 
@@ -161,9 +170,7 @@ def main():
 
     for delay in slow["clk_q"]:
         print(f"clk_q_ps = {delay * 1e12:.2f}")
-    # The row tff_toggle reads max_toggle_ghz clocked through jt_vtb_1. The ideal stand-in clock
-    # is printed under its own name until that cell exists, so it can never pass the row.
-    print(f"standin_toggle_ghz = {rate / 1e9:.3f}")
+    print(f"max_toggle_ghz = {rate / 1e9:.3f}")
     print(f"energy_fj = {slow['energy'] * 1e15:.2f}")
     return 0
 
