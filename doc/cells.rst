@@ -21,7 +21,7 @@ jt_cnt4_1          tiled 4-bit counter                 A, B, C (hits), P0 to P3,
 =================  ==================================  ====================================  ==========  ===================
 
 Every CML cell has the power pins VCC and VEE. jt_cml2cmos_out_1 has VDD and VSS only.
-Only jt_tff_1 is built so far. The supply levels and equation (2) are in
+jt_tff_1 and jt_vtb_1 are built so far. The supply levels and equation (2) are in
 ``doc/supply.rst``.
 
 jt_tff_1
@@ -83,15 +83,34 @@ against the following rule:
 jt_vtb_1
 --------
 
-The VEE-traced buffer follows section II.B and drives the flip-flop clocks. It shifts
-LCML levels down to VCS and VCS - 0.23 V, with VOH set by the string R2 + R3 from VCC and
-a current I2 that grows with the supply, so that VOH keeps a fixed height above ground
-when R2 + R3 = R4 (equation (12)). I2 is mirrored from a current set by R4, because a
-plain source under the output would saturate. The schematic has its own form of equation
-(12), including any mirror ratio, and the bench compares the measured slope with it.
+The VEE-traced buffer follows section II.B and drives the flip-flop clocks. An LCML pair
+(Q1, Q2) over a VCS tail (Q3, R1) steers I1 into one of two output strings. Each string
+is R2 (the swing) and R3 (the high level) from VCC, and the bottom of the string is the
+output (Y, YN). A high steers I1 into the YN string, so Y follows A. Each string also
+carries I2, which sets VOH = VCC - (R2 + R3) I2.
 
-Each output has a cap_cmim of about 80 fF across R3, placed over the transistors, to
-speed up the edges of the high-impedance string into about 19 fF of clock bases.
+A plain current source under the output would have its base near VCC and its collector
+near VCS, deep in saturation, so I2 is mirrored. The reference current flows from VCC
+through R5 and R4 into the diode Q6, and Q7 and Q8 (two emitters each) mirror it twice
+into the strings. Q5 and R8 draw I3 = (VCS - Vbe)/R8 through R5, which puts V0 = R5 I3
+between VCC and the top of R4, so the high level is VOH = V0 + Vbe, close to VCS. R5 is
+12 % larger than R8, which puts VOH on VCS at tt. With 2 (R2 + R3) = R4 + R5 + rd the high
+level no longer depends on VCC. rd is the small-signal resistance of Q6, about 2.6 % of R4 + R5, which is
+why R4 is cut short. The derivation and the script that computes our equation (12) from
+the schematic are in ``doc/supply.rst``. The diode Q4 sits in the collector of Q5 to keep
+its Vce under 1 V at 2.1 V, and no transistor has its collector on VCC.
+
+The string is a high-impedance source, so each output has a 210 fF cap_cmim (28 um by
+5 um) across R3, with its bottom plate (Metal5) on the string node X and its top plate
+(TopMetal1) on the output. The plates sit between the Metal5 rails, 0.57 um clear of
+them, because their fringe to the rails loads X. The top plate is strapped in TopMetal1 to
+a Metal5 island beside the plate, which drops to the output's trunk. I1 is about 215 uA
+(R1 = R2 = 1 kOhm) rather than 100 uA, because X must settle within a quarter period at
+4 GHz. With about 170 uA the extracted cell gave only 99 to 125 mV of differential clock
+amplitude into an extracted jt_tff_1 at the first edge after idle.
+
+The cell draws 335 to 438 uA from VCC, is 89.28 um wide (1012.4 um2), and has eight
+npn13G2 and 24 rppd pieces, the long resistors being strings of 8 um pieces.
 
 jt_or3_1
 --------
