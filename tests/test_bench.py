@@ -110,6 +110,28 @@ def test_settled_just_inside_and_just_past():
         bench.settled(1.7764, 1.7764 + 1.01e-3, 1e-3, "Q")
 
 
+# SLOPES
+@pytest.mark.parametrize("low, high", [(1.8, 2.1), (2.1, 1.8)])
+def test_node_a_fixed_height_above_ground_traces_vee(low, high):
+    assert bench.paper_slope(low, 1.04, high, 1.04) == pytest.approx(1.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("low, high", [(1.8, 2.1), (2.1, 1.8)])
+def test_node_that_follows_vcc_has_slope_zero(low, high):
+    assert bench.paper_slope(low, low - 0.3, high, high - 0.3) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("low, high", [(1.8, 2.1), (2.1, 1.8)])
+def test_node_at_half_the_supply(low, high):
+    assert bench.paper_slope(low, low / 2, high, high / 2) == pytest.approx(0.5, abs=1e-12)
+
+
+@pytest.mark.parametrize("values", [(2.0, 1.0, 2.0, 1.01), (2.0, math.nan, 2.1, 1.0)])
+def test_slope_without_two_supplies_fails(values):
+    with pytest.raises(BenchError):
+        bench.paper_slope(*values)
+
+
 # CROSSINGS AND DELAYS
 def test_crossings_interpolate_each_direction():
     time = [0.0, 1.0, 2.0, 3.0, 4.0]
@@ -196,6 +218,38 @@ def test_undecided_start_fails():
     time, output = square(EDGES, 50e-12, 1200e-12, 0.04)
     with pytest.raises(BenchError, match="inside the hysteresis"):
         bench.toggle_failure(time, output, EDGES, 0.05)
+
+
+# CLOCK AMPLITUDE
+def clock_burst(peaks, delay=40e-12, idle=1e-9, half=125e-12, settled=0.23, step=1e-12):
+    """An input that changes sign every half period after idle, and an output that turns delay after each
+    input edge and reaches each peak just after the following input edge."""
+    edges = [idle + index * half for index in range(len(peaks))]
+    stop = edges[-1] + 4 * half
+    time = np.arange(0.0, stop, step)
+    stimulus = np.full_like(time, -0.3)
+    for index, edge in enumerate(edges):
+        stimulus = np.where(time >= edge, 0.3 if index % 2 == 0 else -0.3, stimulus)
+    corners = [(0.0, -settled), (edges[0] + delay, -settled)]
+    corners += [(edge + delay + half, peak) for edge, peak in zip(edges, peaks)]
+    output = np.interp(time, [moment for moment, _ in corners], [value for _, value in corners])
+    return time, stimulus, output
+
+
+@pytest.mark.parametrize("peaks", [[0.171, -0.19, 0.2, -0.21], [0.21, -0.2, 0.19, -0.171]])
+def test_clock_amplitude_is_the_least_peak_in_both_orders(peaks):
+    assert bench.clock_amplitude(*clock_burst(peaks)) == pytest.approx(0.171, abs=1e-4)
+
+
+def test_clock_that_never_followed_is_negative():
+    time, stimulus, output = clock_burst([-0.05, -0.2, 0.2, -0.2])
+    assert bench.clock_amplitude(time, stimulus, output) == pytest.approx(-0.05, abs=1e-4)
+
+
+def test_clock_amplitude_without_edges_fails():
+    time = np.arange(0.0, 1e-9, 1e-12)
+    with pytest.raises(BenchError, match="never crosses zero"):
+        bench.clock_amplitude(time, np.full_like(time, -0.3), np.full_like(time, -0.23))
 
 
 # SEARCH
@@ -293,6 +347,40 @@ def test_tff_needs_signoff_settings(monkeypatch):
 def test_tff_stand_in_clock_fits_the_search():
     tff = tff_module()
     assert tff.EDGE <= 1 / (2 * tff.SEARCH[1])
+
+
+# VTB BENCH
+def vtb_module():
+    spec = importlib.util.spec_from_file_location("vtb_bench", ROOT / "benches" / "vtb.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_vtb_needs_signoff_settings(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VCS",
+                 "SIGNOFF_TEMP", "SIGNOFF_RES"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(BenchError, match="SIGNOFF_DIR"):
+        vtb_module().environment()
+
+
+@pytest.mark.parametrize("vdd, passes", [("2.1", True), ("2.11", False)])
+def test_vtb_supply_must_lie_in_the_sweep(monkeypatch, vdd, passes):
+    settings = {"DIR": "run", "HEADER": "header.spice", "NETLIST": "cells.spice", "CORNER": "ff", "VDD": vdd,
+                "VCS": "1.10", "TEMP": "-40", "RES": "bcs"}
+    for name, value in settings.items():
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    if passes:
+        assert vtb_module().environment()["vdd"] == 2.1
+    else:
+        with pytest.raises(BenchError, match="outside the sweep"):
+            vtb_module().environment()
+
+
+def test_vtb_input_edge_fits_the_burst():
+    vtb = vtb_module()
+    bench.burst(vtb.IDLE, 1 / vtb.RATE, max(vtb.BURSTS), vtb.EDGE, vtb.TAIL)
 
 
 def test_stop_time_written_twice_is_dropped():

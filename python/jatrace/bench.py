@@ -157,6 +157,15 @@ def settled(late, early, tolerance, what):
         raise BenchError(f"{what} moved from {early:.6g} to {late:.6g}, more than {abs(tolerance):.3g}, so it has not settled")
 
 
+# SLOPES
+def paper_slope(supply_low, value_low, supply_high, value_high):
+    """dV/dVEE in the paper's convention, 1 - dV/dVCC, of a node measured from VEE at two VCC values."""
+    supply_low, value_low, supply_high, value_high = _finite([supply_low, value_low, supply_high, value_high], "slope")
+    if supply_low == supply_high:
+        raise BenchError(f"both supply points are {supply_low:g} V, so there is no slope")
+    return 1 - (value_high - value_low) / (supply_high - supply_low)
+
+
 # WAVEFORMS
 def crossings(time, values, level, direction=0):
     """Times at which values cross level, by linear interpolation. direction 1 rising, -1 falling, 0 both."""
@@ -217,6 +226,29 @@ def toggle_failure(time, output, edges, hysteresis):
             where = "before the first edge" if index == 0 else f"after the edge at {bounds[index] * 1e9:.4f} ns"
             return f"the output changed {count} times {where}"
     return ""
+
+
+def clock_amplitude(time, stimulus, output):
+    """Least extreme of a differential output over the half periods that begin where the stimulus crosses zero.
+
+    Each half period's extreme is sought up to the next crossing of the same direction, because the output
+    turns some tens of picoseconds after the stimulus. It is signed by the stimulus, so an output that never
+    followed gives a negative amplitude.
+    """
+    time, stimulus, output = (np.asarray(values, float) for values in (time, stimulus, output))
+    edges = sorted([(moment, 1) for moment in crossings(time, stimulus, 0.0, 1)] +
+                   [(moment, -1) for moment in crossings(time, stimulus, 0.0, -1)])
+    if not edges:
+        raise BenchError("the stimulus never crosses zero, so there is no half period to measure")
+
+    amplitudes = []
+    for index, (start, direction) in enumerate(edges):
+        stop = edges[index + 2][0] if index + 2 < len(edges) else math.inf
+        inside = (time >= start) & (time < stop)
+        if not inside.any():
+            raise BenchError(f"no sample follows the edge at {start * 1e9:.4f} ns")
+        amplitudes.append(float(np.max(direction * output[inside])))
+    return least(amplitudes)
 
 
 # SEARCH
