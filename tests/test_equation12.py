@@ -7,7 +7,7 @@ from jatrace import bench, equation12
 from jatrace.equation12 import SchematicError
 
 CASES = Path(__file__).parent / "cases"
-SCHEMATIC = Path(__file__).resolve().parents[1] / "cells" / "jt_vtb_1.spice"
+SCHEMATIC = CASES / "jt_vtb_1_hand.spice"     # a frozen copy, so that the hand figures below stay its own
 
 
 def segment(length):
@@ -154,3 +154,10 @@ def test_command_prints_the_slope(capsys):
 def test_command_fails_on_a_missing_resistor(capsys):
     assert equation12.main([str(CASES / "jt_vtb_1_no_r3c.spice")]) == 1
     assert "R3" in capsys.readouterr().err
+
+
+def test_the_cell_schematic_reads():
+    live = Path(__file__).resolve().parents[1] / "cells" / "jt_vtb_1.spice"
+    found = equation12.evaluate(live, temperature=27.0, vcc=1.95, vcs=1.04)
+    assert found.ratio == 2
+    assert 0.97 < found.slope < 1.03
