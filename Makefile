@@ -40,8 +40,11 @@ build/lib/jatrace_%.lib: build/lib/jatrace_%.json python/jatrace/liberty.py
 
 verilog: $(VERILOG)
 
-build/verilog/%.v: verilog/src/%.v build/lib/jatrace_tt.lib python/jatrace/verilog.py | deps
-	$(PYTHON) -m jatrace.verilog $* build/lib/jatrace_tt.lib $< $@
+# The delays are read at the grid point that the cell's description names as its reference.
+reference = $(shell $(PYTHON) -c 'import sys, tomllib; print(*tomllib.load(open(sys.argv[1], "rb"))["reference"])' $(1))
+
+build/verilog/%.v: verilog/src/%.v cells/%.toml build/lib/jatrace_tt.lib python/jatrace/verilog.py | deps
+	$(PYTHON) -m jatrace.verilog $* build/lib/jatrace_tt.lib $< $@ --point $(call reference,cells/$*.toml)
 
 deps:
 	@$(PYTHON) -c "import pytest, liberty.parser" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest liberty-parser==0.0.29

@@ -5,15 +5,26 @@ Every Liberty figure is simulated on ``build/extracted/CELL.spice``, the netlist
 ``signoff extract`` writes, with the kit's corner libraries as the configuration's corners
 name them (process, res, cap and hbt sections, temperature, ``vdd``, ``vddl`` and ``vcs``).
 The characteriser is ``python/jatrace/characterise.py``. It reads the corners, ports,
-``levels``, ``legal`` and ``start`` of each cell from ``signoff/jatrace.toml`` and the rest
-from the cell's own description, ``cells/CELL.toml``: the kind of cell, its arcs, the
-functions of its outputs and the table indices.
+``levels``, ``legal``, ``start``, ``bias`` and ``fixture`` of each cell from
+``signoff/jatrace.toml`` and the rest from the cell's own description, ``cells/CELL.toml``:
+the kind of cell, its arcs, the functions of its outputs and the table indices.
+
+Every deck holds VCC at the corner's ``vdd`` and VEE at 0 V. A bias port is held as signoff
+holds it, by a source to ground at its expression of the corner (``bias = {VCS = "vcs"}``
+puts VCS at the corner's ``vcs``), and a bias of ``"open"`` gets no source. The lines of
+``fixture`` are added to every deck as they are, with the extracted netlist of any library
+cell that they place.
 
 Each ngspice run is its own process with one thread, in its own folder under
 ``build/char/CELL/CORNER/``, and the runs of a corner are spread over all cores. Seeds
 are fixed, every transient has a 2 ps maximum step, and a search takes at most six steps.
 A run that fails, does not parse or leaves a table entry without a value stops the
 characterisation with the run's name, so no table ever holds a default.
+
+Every deck sets ``.option noopiter``, so the operating point starts from gmin stepping. At
+ss the plain Newton iteration on jt_vtb_1 hits a singular matrix before gmin stepping
+solves it, and a singular matrix in the log fails a run. The option leaves the figures of
+jt_tff_1 unchanged.
 
 Measurement
 -----------
@@ -25,27 +36,32 @@ Input edge        straight ramp between the pin's own ``levels``, 20 to 80 % in 
                   time; a differential partner moves the opposite way
 Delay             input crossing at 50 % of its levels to output crossing at 50 % of the
                   output's own swing, from its value before the edge to its value at the
-                  end of the clock phase
+                  end of the window
 Transition        20 to 80 % of the same output swing
-Capacitance       charge into the pin over a clock edge, less the current it settles to,
+Capacitance       charge into the pin over an input edge, less the current it settles to,
                   over the pin's swing, the mean of the rising and falling edge
 Pulse width       least high or low clock pulse, at its 50 % points, after which the cell
                   still toggles, from six bisection steps
-Leakage           VCC power after 10 ns in each static state of clock and output
-Internal energy   VCC energy from 0.1 ns before the edge to 1.9 ns after it, less the
-                  current at the end of that window, shared equally by the two outputs
+Leakage           VCC power after 10 ns in each static state of the inputs (and of the
+                  outputs, for a cell with state)
+Internal energy   VCC energy from 0.1 ns before the edge to 0.1 ns before the end of the
+                  window, less the current at its end, shared equally by the outputs
 ================  ==========================================================================
 
-Reduced-swing outputs (LCML, 300 mV under VCC) are therefore measured on the levels they
-really reach, which differ a little between a holding and a transparent latch.
+Reduced-swing outputs (LCML 300 mV under VCC, VTB 230 mV under VCS) are therefore measured
+on the levels they really reach, which differ a little between a holding and a transparent
+latch. All outputs carry the same load. The window is 2 ns from the start of the input ramp
+unless the kind of cell says otherwise.
 
 The internal energy of a CML cell is a few femtojoules, because its supply current hardly
 changes when it switches. The supply current also drifts by about 0.3 % for nanoseconds
 after an edge, as the transistors that took over the current warm up, and over a 2 ns
 window that drift is worth more than the switching energy. The figure therefore depends on
 the window, and ``[models] differs`` in the configuration tells signoff that ours is taken
-over a fixed window. ``tests/test_characterise.py`` checks the energy integral on a
-capacitor charged through a switch (C V² from the supply).
+over a fixed window. A buffer's supply current does not change at all when it switches, so
+its energy is within a few attojoules of zero and can come out slightly negative.
+``tests/test_characterise.py`` checks the energy integral on a capacitor charged through a
+switch (C V² from the supply).
 
 jt_tff_1
 --------
@@ -78,3 +94,37 @@ ff        16 fF        54 / 48 ps      57 / 68 ps        61 / 72 ps   474 uW
 ========  ===========  ==============  ================  ===========  ========
 
 The delays are rise and fall at 15 ps and 3 fF, read from ``lib/jatrace_CORNER.lib``.
+
+jt_vtb_1
+--------
+
+jt_vtb_1 is of kind ``buffer``. Y follows A and YN is its complement, so the arcs from A
+are ``combinational``, positive_unate to Y and negative_unate to YN, and A and AN switch
+together as ``legal`` allows. VCS is held at the corner's ``vcs`` by the cell's ``bias``.
+Each table point is one run with a rising and then a falling edge of A.
+
+The speed-up capacitors across R3 and R7 leave a tail of about 20 mV of the 230 mV swing
+that settles over several nanoseconds, so the measured swing, and the slew even more, depend
+on where the window ends. Each edge is therefore watched until 2 ns plus one ramp after the
+input's 50 % crossing, which is where signoff's arcs check ends its own run, and the
+falling edge starts there. On the schematic, ending the window 1 ns later would lengthen
+the slew at 180 ps and 45 fF by about 10 %.
+
+The grid covers the edges of a flip-flop's Q and QN and the loads of one or two flip-flop
+clock pins (18 to 20 fF each) with their wire:
+
+=======================  =======================================
+Index                    Values
+=======================  =======================================
+input transition (ps)    10, 30, 60, 120, 180, 240
+output load (fF)         5, 10, 20, 30, 45, 60
+=======================  =======================================
+
+Capacitance and the Verilog delays are taken at 120 ps and 20 fF, the reference point
+(3, 2), which is close to a flip-flop output driving one buffer and the buffer driving one
+flip-flop. Leakage is taken in the two input states, ``A&!AN`` and ``!A&AN``, and each
+static run must leave Y and YN beyond their ``levels`` in the state that their functions
+give. A corner takes 39 runs: 36 table points, one capacitance run and two static states,
+about 70 s of processor time on the schematic. ``tests/test_characterise.py`` runs the kind
+on an ideal buffer (1 kOhm into the load) and checks every delay against RC ln 2 and every
+transition against RC ln 4.

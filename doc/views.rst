@@ -65,8 +65,9 @@ adds ``timescale 1ns/1ps`` and a ``specify`` block. An edge arc becomes
 ``(A => Y) = (rise, fall);``.
 
 Every delay is the ``cell_rise`` and ``cell_fall`` entry of the typical corner at one grid
-point, given as positions in index_1 and index_2 counted from 0. We take the second input
-transition and the second load (``--point 1 1``). The header of the file names the
+point, given as positions in index_1 and index_2 counted from 0. ``make`` passes the
+``reference`` point of the cell's description (``--point 1 1`` for jt_tff_1, the second
+input transition and the second load). The header of the file names the
 Liberty file and the transition and load of that point, and every arc of the cell must
 have the same values there. The writer stops if a module output has no arc in Liberty, an
 arc has no ``cell_rise`` or ``cell_fall``, an arc is conditional, or an input carries a

@@ -1,14 +1,19 @@
 import math
 import shutil
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from jatrace import bench, characterise
+from jatrace import bench, characterise, liberty, verilog
 from jatrace.characterise import CharacterisationError
 
 ROOT = Path(__file__).resolve().parents[1]
+VTB = {"name": "jt_vtb_1", "ports": "A AN Y YN VCS VCC VEE", "legal": "A ^ AN",
+       "levels": {"A": ["vdd - 0.3", "vdd"], "AN": ["vdd - 0.3", "vdd"],
+                  "Y": ["vcs - 0.17", "vcs - 0.06"], "YN": ["vcs - 0.17", "vcs - 0.06"]},
+       "bias": {"VCS": "vcs"}}
 
 
 def ramp_wave(start, length, low, high, stop=1e-9, points=2001):
@@ -136,6 +141,140 @@ def test_description_without_levels_fails():
         characterise.describe(ROOT, cell)
 
 
+# BUFFER EDGES
+def buffer_wave(y_late=0.0):
+    """A rises at 100-200 ps and falls at 1100-1200 ps. Y follows 60 ps late, YN falls 130 ps and rises 80 ps late."""
+    time = np.linspace(0, 2e-9, 4001)
+
+    def shape(points):
+        return np.interp(time, *zip(*points))
+
+    return {"time": time,
+            "v(a)": shape([(0, 1.7), (100e-12, 1.7), (200e-12, 2.0), (1100e-12, 2.0), (1200e-12, 1.7), (2e-9, 1.7)]),
+            "v(y)": shape([(0, 0.81), (160e-12 + y_late, 0.81), (260e-12 + y_late, 1.04), (1160e-12, 1.04),
+                           (1260e-12, 0.81), (2e-9, 0.81)]),
+            "v(yn)": shape([(0, 1.04), (180e-12, 1.04), (380e-12, 0.81), (1180e-12, 0.81), (1280e-12, 1.04),
+                            (2e-9, 1.04)]),
+            "i(vvcc)": np.full_like(time, -340e-6)}
+
+
+SENSES = {"Y": "positive_unate", "YN": "negative_unate"}
+STARTS = [(100e-12, 1), (1100e-12, -1)]
+
+
+def test_buffer_edges_on_a_rising_and_a_falling_input():
+    found = characterise.measure(buffer_wave(), "A", (1.7, 2.0), STARTS, ["Y", "YN"], 2.0, 0.9e-9, SENSES)
+    assert found["Y_rise"] == pytest.approx(60e-12, abs=1e-15)
+    assert found["Y_rise_slew"] == pytest.approx(60e-12, abs=1e-15)
+    assert found["YN_fall"] == pytest.approx(130e-12, abs=1e-15)
+    assert found["YN_fall_slew"] == pytest.approx(120e-12, abs=1e-15)
+    assert found["Y_fall"] == pytest.approx(60e-12, abs=1e-15)
+    assert found["YN_rise"] == pytest.approx(80e-12, abs=1e-15)
+    assert found["Y_rise_energy"] == pytest.approx(0.0, abs=1e-21)
+
+
+def test_buffer_output_before_its_input_fails():
+    # Y moves 100 ps early and crosses the middle of its swing before A does.
+    wave = buffer_wave(y_late=-100e-12)
+    with pytest.raises(CharacterisationError, match="before"):
+        characterise.measure(wave, "A", (1.7, 2.0), STARTS, ["Y", "YN"], 2.0, 0.9e-9, SENSES)
+
+
+def test_buffer_output_against_its_sense_fails():
+    with pytest.raises(CharacterisationError, match="against"):
+        characterise.measure(buffer_wave(), "A", (1.7, 2.0), STARTS, ["Y", "YN"], 2.0, 0.9e-9,
+                             {"Y": "negative_unate", "YN": "negative_unate"})
+
+
+def test_static_states_and_output_levels():
+    assert characterise.state_condition({"A": True, "AN": False}) == "A&!AN"
+    assert characterise.state_condition({"A": False, "AN": True}) == "!A&AN"
+    assert characterise.output_state(1.04, (0.87, 0.98)) == 1
+    assert characterise.output_state(0.81, (0.87, 0.98)) == 0
+    assert characterise.output_state(0.92, (0.87, 0.98)) is None
+
+
+def output_points(missing=None):
+    points = {(a, b): {f"Y_{key}": 1e-11 * (a + b) for key in
+                       ("rise", "fall", "rise_slew", "fall_slew", "rise_energy", "fall_energy")}
+              for a in (0.01, 0.03) for b in (0.005, 0.01)}
+    points.pop(missing, None)
+    return points
+
+
+def test_buffer_output_tables():
+    pin = characterise.output_pin(output_points(), [0.01, 0.03], [0.005, 0.01], "Y", "A", "A", "combinational",
+                                  "positive_unate")
+    arc = pin["timing"][0]
+    assert (pin["function"], arc["related_pin"], arc["timing_type"], arc["timing_sense"]) == \
+        ("A", "A", "combinational", "positive_unate")
+    assert arc["cell_rise"][1][0] == pytest.approx(1e-11 * 0.035 * 1e9)
+    assert pin["internal_power"][0]["fall_power"][0][1] == pytest.approx(1e-11 * 0.02 * 1e12)
+
+
+def test_buffer_output_with_a_missing_point_fails():
+    with pytest.raises(CharacterisationError, match="missing"):
+        characterise.output_pin(output_points(missing=(0.03, 0.005)), [0.01, 0.03], [0.005, 0.01], "Y", "A", "A",
+                                "combinational", "positive_unate")
+
+
+# DESCRIPTIONS OF BUFFERS
+def test_vtb_description():
+    description = characterise.describe(ROOT, VTB)
+    assert description["kind"] == "buffer" and description["input"] == "A"
+    assert characterise.buffer_senses(description) == SENSES
+    assert description["transition_ps"][0] <= 10 and description["transition_ps"][-1] >= 240
+    assert description["load_ff"][0] <= 5 and description["load_ff"][-1] >= 60
+    assert len(description["transition_ps"]) >= 6 and len(description["load_ff"]) >= 6
+
+
+def described(tmp_path, text, cell=VTB):
+    (tmp_path / "cells").mkdir(exist_ok=True)
+    (tmp_path / "cells" / f"{cell['name']}.toml").write_text(text)
+    return characterise.describe(tmp_path, cell)
+
+
+VTB_TEXT = (ROOT / "cells" / "jt_vtb_1.toml").read_text()
+
+
+def test_unknown_kind_fails(tmp_path):
+    with pytest.raises(CharacterisationError, match="kind"):
+        described(tmp_path, VTB_TEXT.replace('kind = "buffer"', 'kind = "latch"'))
+
+
+@pytest.mark.parametrize("edit", [('input = "A"', ''), ('input = "A"', 'input = "Y"'),
+                                  ('reference = [3, 2]', 'reference = [3, 6]'),
+                                  ('function = "!A"', '')])
+def test_incomplete_buffer_description_fails(tmp_path, edit):
+    text = VTB_TEXT.replace(*edit)
+    assert text != VTB_TEXT
+    with pytest.raises(CharacterisationError):
+        described(tmp_path, text)
+
+
+def test_buffer_output_function_must_follow_the_input(tmp_path):
+    description = described(tmp_path, VTB_TEXT.replace('function = "!A"', 'function = "!AN"'))
+    with pytest.raises(CharacterisationError, match="buffer"):
+        characterise.buffer_senses(description)
+
+
+# BIAS AND FIXTURE
+def test_bias_is_a_source_at_the_corner_parameter():
+    lines = characterise.fixed_sources(VTB, {"vdd": 2.0, "vcs": 1.04})
+    assert lines == ["vvcc vcc 0 {vdd}", "vvee vee 0 0", "vvcs vcs 0 1.040000"]
+
+
+def test_open_bias_has_no_source():
+    cell = dict(VTB, bias={"VCS": "open"})
+    assert characterise.fixed_sources(cell, {"vdd": 2.0}) == ["vvcc vcc 0 {vdd}", "vvee vee 0 0"]
+
+
+@pytest.mark.parametrize("bias", [{"VBB": "vcs"}, {"VCS": "vref"}])
+def test_bias_on_no_port_or_an_unknown_parameter_fails(bias):
+    with pytest.raises(CharacterisationError):
+        characterise.fixed_sources(dict(VTB, bias=bias), {"vdd": 2.0, "vcs": 1.04})
+
+
 # HAND CALCULATION
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 def test_rc_stage_delay_against_the_hand_figure(tmp_path):
@@ -178,3 +317,80 @@ def test_supply_energy_of_charging_a_capacitor(tmp_path):
     wave = bench.table(tmp_path / "wave.txt", ["i(vsupply)"])
     energy = supply * characterise.charge(wave["time"], -wave["i(vsupply)"], 0.0, 2e-9 - 1e-12)
     assert energy == pytest.approx(capacitance * supply ** 2, rel=0.01)
+
+
+# IDEAL BUFFER
+IDEAL = """* ideal differential buffer at VTB levels
+.subckt jt_vtb_1 a an y yn vcs vcc vee
+bdrive drive vee v=v(vcs,vee)-0.115+0.115*tanh(v(a,an)/0.002)
+bdriven driven vee v=v(vcs,vee)-0.115-0.115*tanh(v(a,an)/0.002)
+rout drive y 1k
+routn driven yn 1k
+cin_a a vee 5f
+cin_an an vee 5f
+rsupply vcc vee 10k
+.ends
+"""
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+def test_ideal_buffer_against_the_hand_figures(tmp_path):
+    """1 kOhm into the load gives RC ln 2 of delay and RC ln 4 of slew, 5 fF inputs and 200 uA from VCC."""
+    for folder in ("cells", "signoff", "build/extracted", "build/layout", "verilog/src"):
+        (tmp_path / folder).mkdir(parents=True)
+    (tmp_path / "cells" / "jt_vtb_1.toml").write_text(VTB_TEXT)
+    (tmp_path / "build" / "extracted" / "jt_vtb_1.spice").write_text(IDEAL)
+    (tmp_path / "build" / "layout" / "jt_vtb_1.json").write_text('{"area_um2": 500.0}')
+    levels = ", ".join(f'{pin} = ["{low}", "{high}"]' for pin, (low, high) in VTB["levels"].items())
+    (tmp_path / "signoff" / "jatrace.toml").write_text(f"""
+[library]
+cells = ["jt_vtb_1"]
+
+[[cell]]
+name = "jt_vtb_1"
+ports = "{VTB['ports']}"
+legal = "{VTB['legal']}"
+levels = {{{levels}}}
+bias = {{VCS = "vcs"}}
+fixture = "rkeep VCS VEE 1meg"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 2.0
+temp = 25
+params = {{vddl = 1.2, vcs = 1.04}}
+""")
+    config = characterise.read_config(tmp_path / "signoff" / "jatrace.toml")
+    cell = characterise.characterise(config, "jt_vtb_1", "tt", tmp_path / "build" / "char")
+
+    deck = next((tmp_path / "build" / "char" / "jt_vtb_1" / "tt").glob("arc_*/arc_*.sp")).read_text()
+    assert "vvcs vcs 0 1.040000" in deck.splitlines() and "rkeep VCS VEE 1meg" in deck.splitlines()
+
+    for pin, sense in SENSES.items():
+        arc = cell["pins"][pin]["timing"][0]
+        assert (arc["timing_type"], arc["timing_sense"], arc["related_pin"]) == ("combinational", sense, "A")
+        for row, transition in enumerate(arc["index_1"]):
+            for column, load in enumerate(arc["index_2"]):
+                tau = 1e3 * load * 1e-12 * 1e9
+                for edge in ("rise", "fall"):
+                    assert arc[f"cell_{edge}"][row][column] == pytest.approx(tau * math.log(2), rel=0.02, abs=5e-4)
+                    assert arc[f"{edge}_transition"][row][column] == pytest.approx(tau * math.log(4), rel=0.02,
+                                                                                   abs=5e-4)
+    for pin in ("A", "AN"):
+        assert cell["pins"][pin]["capacitance"] == pytest.approx(0.005, rel=0.02)
+    assert cell["pins"]["A"]["complementary"] == "AN"
+    assert [state["when"] for state in cell["leakage"]] == ["A&!AN", "!A&AN"]
+    assert cell["cell_leakage"] == pytest.approx(2.0 ** 2 / 10e3 * 1e9, rel=1e-3)
+
+    # Liberty and the timed Verilog model take the buffer as it is
+    text = liberty.write(characterise.library(config, "tt", [cell]))
+    assert "timing_sense : negative_unate ;" in text and 'function : "!A" ;' in text
+    (tmp_path / "jatrace_tt.lib").write_text(text)
+    model = verilog.write("jt_vtb_1", tmp_path / "jatrace_tt.lib", ROOT / "verilog" / "src" / "jt_vtb_1.v",
+                          cell_reference(VTB_TEXT))
+    assert "(A => Y) = (" in model and "(A => YN) = (" in model
+
+
+def cell_reference(text):
+    return tomllib.loads(text)["reference"]

@@ -2,12 +2,14 @@
 
 import argparse
 import ast
+import dataclasses
 import json
 import math
 import operator
 import os
 import sys
 import tomllib
+from collections.abc import Callable
 from pathlib import Path
 
 import numpy as np
@@ -127,12 +129,15 @@ def header(corner):
     lines = [f".lib {models / name} {sections[kind]}" for name, kind in KIT_FILES]
     lines.append(f".include {models / 'sg13g2_bondpad.lib'}")
     values = corner_values(corner)
-    lines += [".option seed=1", f".temp {values['temp']:g}"]
+    lines += [".option seed=1 noopiter", f".temp {values['temp']:g}"]
     lines += [f".param {name}={value:g}" for name, value in values.items() if name != "temp"]
     return "\n".join(lines)
 
 
 # DESCRIPTIONS
+KIND_KEYS = {"toggle": ("clock", "swing", "state_nets", "ff"), "buffer": ("input",)}   # related pin first
+
+
 def describe(root, cell):
     """The cell's characterisation description, cells/CELL.toml, joined with its signoff entry."""
     path = Path(root, "cells", f"{cell['name']}.toml")
@@ -143,6 +148,11 @@ def describe(root, cell):
     for key in ("kind", "transition_ps", "load_ff", "reference", "pins"):
         if key not in description:
             raise CharacterisationError(f"{path} has no {key}")
+    if description["kind"] not in KIND_KEYS:
+        raise CharacterisationError(f"{path}: kind {description['kind']!r} is not one of {', '.join(KIND_KEYS)}")
+    for key in KIND_KEYS[description["kind"]]:
+        if key not in description:
+            raise CharacterisationError(f"{path} has no {key}, which a {description['kind']} cell needs")
     for key in ("transition_ps", "load_ff"):
         index = description[key]
         if len(index) < 5 or any(b <= a for a, b in zip(index, index[1:])) or index[0] <= 0:
@@ -152,6 +162,15 @@ def describe(root, cell):
             raise CharacterisationError(f"{path}: pin {pin} has no direction")
         if spec["direction"] == "input" and pin not in cell.get("levels", {}):
             raise CharacterisationError(f"{cell['name']}: input {pin} has no levels in the signoff configuration")
+        if spec["direction"] == "output" and not spec.get("function"):
+            raise CharacterisationError(f"{path}: output {pin} has no function")
+    related = description[KIND_KEYS[description["kind"]][0]]
+    if description["pins"].get(related, {}).get("direction") != "input":
+        raise CharacterisationError(f"{path}: {related} is not an input pin")
+    reference = description["reference"]
+    if (len(reference) != 2 or not 0 <= reference[0] < len(description["transition_ps"])
+            or not 0 <= reference[1] < len(description["load_ff"])):
+        raise CharacterisationError(f"{path}: reference {reference} is no grid point")
     ports = cell.get("ports", "").split()
     missing = [pin for pin in description["pins"] if pin not in ports]
     if missing:
@@ -225,6 +244,23 @@ def grid(points, index_1, index_2, key):
 
 
 # SIMULATION
+SUPPLIES = {"VCC": "{vdd}", "VEE": "0", "VDD": "{vddl}"}
+
+
+def fixed_sources(cell, values):
+    """DC sources of the supplies and bias ports. A bias of "open" leaves its port to the fixture."""
+    ports = cell["ports"].split()
+    fixed = {port: value for port, value in SUPPLIES.items() if port in ports}
+    for port, value in cell.get("bias", {}).items():
+        if port not in ports:
+            raise CharacterisationError(f"{cell['name']}: bias names {port}, which is no port")
+        if value == "open":
+            fixed.pop(port, None)
+        else:
+            fixed[port] = f"{evaluate(value, values):.6f}"
+    return [f"v{port.lower()} {port.lower()} 0 {value}" for port, value in fixed.items()]
+
+
 class Context:
     """One cell at one corner, with its run folder."""
 
@@ -233,13 +269,24 @@ class Context:
         self.cell = description["cell"]
         self.values = corner_values(corner)
         self.folder = Path(folder)
-        self.netlist = Path(config["root"], "build", "extracted", f"{self.cell['name']}.spice")
-        if not self.netlist.is_file():
-            raise CharacterisationError(f"{self.netlist} is missing: run signoff extract first")
+        self.outputs = [pin for pin, spec in description["pins"].items() if spec["direction"] == "output"]
+
+        # Other cells of the library that the fixture places are included as extracted too.
+        fixture = self.cell.get("fixture", "")
+        named = [name for name in config["cells"] if name != self.cell["name"] and name in fixture.split()]
+        self.netlists = [Path(config["root"], "build", "extracted", f"{name}.spice")
+                         for name in [self.cell["name"], *named]]
+        for netlist in self.netlists:
+            if not netlist.is_file():
+                raise CharacterisationError(f"{netlist} is missing: run signoff extract first")
+        self.netlist = self.netlists[0]
         self.header = header(corner)
         self.ports = self.cell["ports"].split()
+        self.fixed = fixed_sources(self.cell, self.values)
 
     def level(self, pin):
+        if pin not in self.cell.get("levels", {}):
+            raise CharacterisationError(f"{self.cell['name']}: {pin} has no levels in the signoff configuration")
         low, high = (evaluate(value, self.values) for value in self.cell["levels"][pin])
         return low, high
 
@@ -247,16 +294,16 @@ class Context:
         return {net: evaluate(value, self.values) for net, value in self.cell.get("start", {}).items()}
 
     def deck(self, title, sources, control, loads=0.0, start=None):
-        supplies = {"VCC": "{vdd}", "VEE": "0", "VDD": "{vddl}"}
         nodes = [port.lower() for port in self.ports]
         lines = [f"* {self.cell['name']} {title} at {self.corner['name']}", self.header,
-                 f".include \"{self.netlist}\"",
+                 *(f".include \"{netlist}\"" for netlist in self.netlists),
                  f"xdut {' '.join(nodes)} {self.cell['name']}"]
-        lines += [f"v{port.lower()} {port.lower()} 0 {value}" for port, value in supplies.items() if port in self.ports]
+        lines += self.fixed
+        if self.cell.get("fixture"):
+            lines.append(self.cell["fixture"])
         lines += sources
-        for pin, spec in self.description["pins"].items():
-            if spec["direction"] == "output":
-                lines.append(f"cload_{pin.lower()} {pin.lower()} 0 {loads:.6e}")
+        for pin in self.outputs:
+            lines.append(f"cload_{pin.lower()} {pin.lower()} 0 {loads:.6e}")
         ics = []
         for net, value in (self.start() if start is None else start).items():
             node = net.lower() if net in self.ports else f"xdut.{net.lower()}"
@@ -272,14 +319,14 @@ class Context:
         return bench.table(folder / "wave.txt", columns)
 
 
-def clock_sources(context, points):
+def pair_sources(context, pin, points):
+    """PWL sources of an input and its complement, which moves the opposite way."""
     # The last breakpoint, which ends a plateau at the stop time, is moved far past it, because
     # ngspice writes a breakpoint at the stop time twice.
     points = [*points[:-1], (1e-6, points[-1][1])]
-    clock = context.description["clock"]
-    complement = context.description["pins"][clock].get("complement")
-    low, high = context.level(clock)
-    sources = [f"v{clock.lower()} {clock.lower()} 0 {bench.pwl(points, low, high)}"]
+    complement = context.description["pins"][pin].get("complement")
+    low, high = context.level(pin)
+    sources = [f"v{pin.lower()} {pin.lower()} 0 {bench.pwl(points, low, high)}"]
     if complement:
         low, high = context.level(complement)
         sources.append(f"v{complement.lower()} {complement.lower()} 0 {bench.pwl(points, high, low)}")
@@ -299,6 +346,106 @@ def wave_control(stop, vectors):
             "wrdata wave.txt " + " ".join(vectors)]
 
 
+# ARC RUNS
+UNATE = {"positive_unate": 1, "negative_unate": -1}
+
+
+def measure(wave, related, levels, starts, outputs, vdd, window=PHASE, senses=None):
+    """Delays, slews and energies of every output edge in a run.
+
+    starts holds the start of each input ramp with its direction (1 rising, -1 falling), and each
+    edge is watched for the window from there. With senses, every output must move the way its
+    timing_sense says.
+    """
+    time = wave["time"]
+    low, high = levels
+    supply = -wave["i(vvcc)"]
+    result = {}
+    for start, direction in starts:
+        reference = input_edge(time, wave[f"v({related.lower()})"], low, high, start - 1e-12, direction)
+
+        # Supply energy of the edge less the static current it settles to, shared by the outputs
+        energy = vdd * charge(time, supply, start - ENERGY_LEAD, start + window - ENERGY_LEAD)
+        for pin in outputs:
+            measured = output_edge(time, wave[f"v({pin.lower()})"], start - 1e-12, start + window - 1e-12)
+            sense = "rise" if measured["direction"] > 0 else "fall"
+            if senses and measured["direction"] != UNATE[senses[pin]] * direction:
+                edge = "rising" if direction > 0 else "falling"
+                raise CharacterisationError(f"{pin} made a {sense} edge on a {edge} {related}, against its "
+                                            f"{senses[pin]} function")
+            if f"{pin}_{sense}" in result:
+                raise CharacterisationError(f"{pin} made two {sense} edges and no other")
+            result[f"{pin}_{sense}"] = measured["time"] - reference
+            result[f"{pin}_{sense}_slew"] = measured["slew"]
+            result[f"{pin}_{sense}_energy"] = energy / len(outputs)
+            if result[f"{pin}_{sense}"] <= 0:
+                raise CharacterisationError(f"{pin} moved before the {related} edge")
+    return result
+
+
+def switching(context, name, related, points, starts, load, window=PHASE, senses=None):
+    """One arc run: the related pair driven through points, all outputs loaded alike."""
+    vectors = [f"v({related.lower()})", *(f"v({pin.lower()})" for pin in context.outputs), "i(vvcc)"]
+    wave = context.run(name, context.deck(name, pair_sources(context, related, points),
+                                          wave_control(points[-1][0], vectors), load), vectors)
+    try:
+        return measure(wave, related, context.level(related), starts, context.outputs, context.values["vdd"],
+                       window, senses)
+    except CharacterisationError as error:
+        raise CharacterisationError(f"{name}: {error}") from None
+
+
+def input_capacitance(context, pin, slew):
+    """Charge over swing of an input and its complement, which moves the other way."""
+    edge = ramp(slew)
+    first = SETTLE
+    points = [(0.0, 0.0), (first, 0.0), (first + edge, 1.0), (first + PHASE, 1.0),
+              (first + PHASE + edge, 0.0), (first + 2 * PHASE, 0.0)]
+    complement = context.description["pins"][pin].get("complement")
+    pins = [pin, *([complement] if complement else [])]
+    vectors = [f"i(v{name.lower()})" for name in pins]
+    name = f"capacitance_{slew * 1e12:g}ps"
+    wave = context.run(name, context.deck(name, pair_sources(context, pin, points),
+                                          wave_control(points[-1][0], vectors), 0.0), vectors)
+    result = {}
+    for each in pins:
+        low, high = context.level(each)
+        swing = high - low
+        charges = [abs(charge(wave["time"], wave[f"i(v{each.lower()})"], start, start + PHASE / 2))
+                   for start in (first, first + PHASE)]
+        result[each] = sum(charges) / len(charges) / swing
+    return result
+
+
+def output_pin(points, index_1, index_2, pin, function, related, timing_type, sense):
+    """Liberty model of an output with one arc and its internal power, from the grid points."""
+    tables = {key: [[value * 1e9 for value in row] for row in grid(points, index_1, index_2, field)]
+              for key, field in (("cell_rise", f"{pin}_rise"), ("cell_fall", f"{pin}_fall"),
+                                 ("rise_transition", f"{pin}_rise_slew"),
+                                 ("fall_transition", f"{pin}_fall_slew"))}
+    energies = {key: [[value * 1e12 for value in row] for row in grid(points, index_1, index_2, field)]
+                for key, field in (("rise_power", f"{pin}_rise_energy"), ("fall_power", f"{pin}_fall_energy"))}
+    return {"direction": "output", "function": function,
+            "timing": [{"related_pin": related, "timing_type": timing_type, "timing_sense": sense,
+                        "index_1": index_1, "index_2": index_2, **tables}],
+            "internal_power": [{"related_pin": related, "index_1": index_1, "index_2": index_2, **energies}]}
+
+
+# KINDS
+@dataclasses.dataclass
+class Kind:
+    """What sets one kind of cell apart: its arcs and the runs and attributes of its own."""
+
+    related: str                # input pair that every arc starts from
+    timing_type: str
+    senses: dict                # timing_sense of each output
+    arc: Callable               # (slew, load) to the figures of one grid point
+    runs: dict                  # further runs by name, each called without arguments
+    pins: Callable = lambda found: {}
+    cell: Callable = lambda found: {}
+
+
+# TOGGLE
 def toggle_arcs(context, slew, load):
     """Two rising clock edges, so every output rises once and falls once."""
     edge = ramp(slew)
@@ -306,56 +453,9 @@ def toggle_arcs(context, slew, load):
     points = [(0.0, 0.0), (first, 0.0), (first + edge, 1.0), (first + PHASE, 1.0),
               (first + PHASE + edge, 0.0), (first + 2 * PHASE, 0.0), (first + 2 * PHASE + edge, 1.0),
               (first + 3 * PHASE, 1.0)]
-    clock = context.description["clock"].lower()
-    outputs = [pin for pin, spec in context.description["pins"].items() if spec["direction"] == "output"]
-    vectors = [f"v({clock})", *(f"v({pin.lower()})" for pin in outputs), "i(vvcc)"]
     name = f"arc_{slew * 1e12:g}ps_{load * 1e15:g}ff"
-    wave = context.run(name, context.deck(name, clock_sources(context, points),
-                                          wave_control(points[-1][0], vectors), load), vectors)
-
-    time = wave["time"]
-    low, high = context.level(context.description["clock"])
-    supply = -wave["i(vvcc)"]
-    result = {}
-    for number, start in enumerate((first, first + 2 * PHASE)):
-        reference = input_edge(time, wave[f"v({clock})"], low, high, start - edge, 1)
-
-        # Supply energy of the edge less the static current it settles to, shared by the outputs
-        energy = context.values["vdd"] * charge(time, supply, start - ENERGY_LEAD, start + PHASE - ENERGY_LEAD)
-        for pin in outputs:
-            measured = output_edge(time, wave[f"v({pin.lower()})"], start - 1e-12, start + PHASE - 1e-12)
-            sense = "rise" if measured["direction"] > 0 else "fall"
-            if f"{pin}_{sense}" in result:
-                raise CharacterisationError(f"{name}: {pin} made two {sense} edges and no other")
-            result[f"{pin}_{sense}"] = measured["time"] - reference
-            result[f"{pin}_{sense}_slew"] = measured["slew"]
-            result[f"{pin}_{sense}_energy"] = energy / len(outputs)
-            if result[f"{pin}_{sense}"] <= 0:
-                raise CharacterisationError(f"{name}: {pin} moved before the clock edge")
-    return result
-
-
-def clock_capacitance(context, slew):
-    """Charge over swing of each clock input, while its partner moves the other way."""
-    edge = ramp(slew)
-    first = SETTLE
-    points = [(0.0, 0.0), (first, 0.0), (first + edge, 1.0), (first + PHASE, 1.0),
-              (first + PHASE + edge, 0.0), (first + 2 * PHASE, 0.0)]
-    clock = context.description["clock"]
-    pins = [clock] + [context.description["pins"][clock]["complement"]] * bool(
-        context.description["pins"][clock].get("complement"))
-    vectors = [f"i(v{pin.lower()})" for pin in pins]
-    name = f"capacitance_{slew * 1e12:g}ps"
-    wave = context.run(name, context.deck(name, clock_sources(context, points),
-                                          wave_control(points[-1][0], vectors), 0.0), vectors)
-    result = {}
-    for pin in pins:
-        low, high = context.level(pin)
-        swing = high - low
-        charges = [abs(charge(wave["time"], wave[f"i(v{pin.lower()})"], start, start + PHASE / 2))
-                   for start in (first, first + PHASE)]
-        result[pin] = sum(charges) / len(charges) / swing
-    return result
+    return switching(context, name, context.description["clock"], points, [(first, 1), (first + 2 * PHASE, 1)],
+                     load)
 
 
 DECIDED = 0.05              # differential output that counts as a state
@@ -363,9 +463,8 @@ DECIDED = 0.05              # differential output that counts as a state
 
 def end_state(context, name, points):
     """+1 or -1 for the state the outputs end in, compared with the state they start in, or 0."""
-    outputs = [pin for pin, spec in context.description["pins"].items() if spec["direction"] == "output"]
-    vectors = [f"v({pin.lower()})" for pin in outputs]
-    wave = context.run(name, context.deck(name, clock_sources(context, points),
+    vectors = [f"v({pin.lower()})" for pin in context.outputs]
+    wave = context.run(name, context.deck(name, pair_sources(context, context.description["clock"], points),
                                           wave_control(points[-1][0], vectors), 0.0), vectors)
     true, complement = (wave[vector] for vector in vectors[:2])
     begin, end = true[0] - complement[0], true[-1] - complement[-1]
@@ -403,7 +502,7 @@ def leakage(context):
     clock = context.description["clock"]
     complement = context.description["pins"][clock].get("complement")
     low, high = context.level(clock)
-    outputs = [pin for pin, spec in context.description["pins"].items() if spec["direction"] == "output"]
+    outputs = context.outputs
     states = []
     for clock_high in (False, True):
         for q_high in (False, True):
@@ -432,6 +531,95 @@ def leakage(context):
     return states
 
 
+def toggle(context, reference_slew):
+    description = context.description
+    clock = description["clock"]
+    return Kind(related=clock, timing_type="rising_edge", senses=dict.fromkeys(context.outputs, "non_unate"),
+                arc=lambda slew, load: toggle_arcs(context, slew, load),
+                runs={"width_high": lambda: pulse_width(context, reference_slew, True),
+                      "width_low": lambda: pulse_width(context, reference_slew, False),
+                      "leakage": lambda: leakage(context)},
+                pins=lambda found: {clock: {"clock": True, "min_pulse_width_high": found["width_high"] * 1e9,
+                                            "min_pulse_width_low": found["width_low"] * 1e9}},
+                cell=lambda found: {"ff": description["ff"]})
+
+
+# BUFFER
+def buffer_arcs(context, slew, load, senses):
+    """A rising and then a falling input edge, each watched until a phase and a ramp after its 50 % point."""
+    # The speed-up capacitors leave a tail of about 20 mV that settles over nanoseconds, so the swing
+    # and the slew depend on where the window ends. It ends where signoff's re-simulation ends.
+    edge = ramp(slew)
+    window = PHASE + 1.5 * edge
+    first, second = SETTLE, SETTLE + window
+    points = [(0.0, 0.0), (first, 0.0), (first + edge, 1.0), (second, 1.0), (second + edge, 0.0),
+              (second + window, 0.0)]
+    name = f"arc_{slew * 1e12:g}ps_{load * 1e15:g}ff"
+    return switching(context, name, context.description["input"], points, [(first, 1), (second, -1)], load,
+                     window, senses)
+
+
+def state_condition(levels):
+    """Liberty's when of a static state, from {pin: high}."""
+    return "&".join(pin if high else f"!{pin}" for pin, high in levels.items())
+
+
+def output_state(value, levels):
+    """1 or 0 for an output at or past its stated levels, None between them."""
+    low, high = levels
+    return 1 if value >= high else 0 if value <= low else None
+
+
+def input_states(context, senses):
+    """Static supply power from VCC with the input pair held either way."""
+    pin = context.description["input"]
+    complement = context.description["pins"][pin].get("complement")
+    states = []
+    for high in (True, False):
+        levels = {pin: high, **({complement: not high} if complement else {})}
+        sources = [f"v{each.lower()} {each.lower()} 0 {context.level(each)[int(level)]:.6f}"
+                   for each, level in levels.items()]
+        name = f"static_{pin.lower()}{int(high)}"
+        vectors = ["i(vvcc)", *(f"v({output.lower()})" for output in context.outputs)]
+        wave = context.run(name, context.deck(name, sources, wave_control(STATIC, vectors), 0.0), vectors)
+        supply = -wave["i(vvcc)"]
+        late, early = supply[-1], np.interp(STATIC * 0.7, wave["time"], supply)
+        bench.settled(late, early, SETTLED_SHARE * late, f"{name}: the supply current")
+        for output in context.outputs:
+            wanted = int(high == (UNATE[senses[output]] > 0))
+            value = wave[f"v({output.lower()})"][-1]
+            if output_state(value, context.level(output)) != wanted:
+                raise CharacterisationError(f"{name}: {output} is at {value:.4f} V, which is not {wanted} "
+                                            f"by its levels")
+        states.append({"when": state_condition(levels), "value": late * context.values["vdd"] * 1e9})
+    return states
+
+
+def buffer_senses(description):
+    """timing_sense of each output of a buffer, from its function."""
+    pin = description["input"]
+    senses = {}
+    for output, spec in description["pins"].items():
+        if spec["direction"] != "output":
+            continue
+        senses[output] = {pin: "positive_unate", f"!{pin}": "negative_unate"}.get(spec.get("function"))
+        if senses[output] is None:
+            raise CharacterisationError(f"{description['cell']['name']}: the function of {output} is "
+                                        f"{spec.get('function')!r}, and a buffer's is {pin} or !{pin}")
+    return senses
+
+
+def buffer(context, reference_slew):
+    pin = context.description["input"]
+    senses = buffer_senses(context.description)
+    return Kind(related=pin, timing_type="combinational", senses=senses,
+                arc=lambda slew, load: buffer_arcs(context, slew, load, senses),
+                runs={"leakage": lambda: input_states(context, senses)})
+
+
+KINDS = {"toggle": toggle, "buffer": buffer}
+
+
 # CELL MODELS
 def characterise(config, name, corner_name, folder, pool=bench.parallel):
     cell = config["cells"].get(name)
@@ -441,53 +629,41 @@ def characterise(config, name, corner_name, folder, pool=bench.parallel):
     if corner is None:
         raise CharacterisationError(f"no corner {corner_name}")
     description = describe(config["root"], cell)
-    if description["kind"] != "toggle":
-        raise CharacterisationError(f"{name}: kind {description['kind']!r} has no characterisation yet")
     context = Context(config, description, corner, Path(folder) / name / corner_name)
 
     slews = [value * 1e-12 for value in description["transition_ps"]]
     loads = [value * 1e-15 for value in description["load_ff"]]
     reference_slew = slews[description["reference"][0]]
-    calls = [lambda slew=slew, load=load: toggle_arcs(context, slew, load) for slew in slews for load in loads]
-    calls += [lambda: clock_capacitance(context, reference_slew),
-              lambda: pulse_width(context, reference_slew, True),
-              lambda: pulse_width(context, reference_slew, False),
-              lambda: leakage(context)]
+    kind = KINDS[description["kind"]](context, reference_slew)
+    points = [(slew, load) for slew in slews for load in loads]
+    calls = [lambda slew=slew, load=load: kind.arc(slew, load) for slew, load in points]
+    calls.append(lambda: input_capacitance(context, kind.related, reference_slew))
+    calls += list(kind.runs.values())
     results = pool(calls)
-    arcs = dict(zip([(slew, load) for slew in slews for load in loads], results[:len(slews) * len(loads)]))
-    capacitance, width_high, width_low, states = results[len(slews) * len(loads):]
+    arcs = {(slew * 1e9, load * 1e12): value for (slew, load), value in zip(points, results)}
+    capacitance = results[len(points)]
+    found = dict(zip(kind.runs, results[len(points) + 1:]))
 
     index_1 = [slew * 1e9 for slew in slews]
     index_2 = [load * 1e12 for load in loads]
-    points = {(slew * 1e9, load * 1e12): value for (slew, load), value in arcs.items()}
-    clock = description["clock"]
+    extras = kind.pins(found)
     pins = {}
     for pin, spec in description["pins"].items():
-        if spec["direction"] == "input":
-            entry = {"direction": "input", "capacitance": capacitance[pin] * 1e12}
-            if spec.get("complement"):
-                entry["complementary"] = spec["complement"]
-            if pin == clock:
-                entry |= {"clock": True, "min_pulse_width_high": width_high * 1e9,
-                          "min_pulse_width_low": width_low * 1e9}
-            pins[pin] = entry
+        if spec["direction"] == "output":
+            pins[pin] = output_pin(arcs, index_1, index_2, pin, spec["function"], kind.related, kind.timing_type,
+                                   kind.senses[pin])
             continue
-        tables = {key: [[value * 1e9 for value in row] for row in grid(points, index_1, index_2, field)]
-                  for key, field in (("cell_rise", f"{pin}_rise"), ("cell_fall", f"{pin}_fall"),
-                                     ("rise_transition", f"{pin}_rise_slew"),
-                                     ("fall_transition", f"{pin}_fall_slew"))}
-        energies = {key: [[value * 1e12 for value in row] for row in grid(points, index_1, index_2, field)]
-                    for key, field in (("rise_power", f"{pin}_rise_energy"), ("fall_power", f"{pin}_fall_energy"))}
-        pins[pin] = {"direction": "output", "function": spec["function"],
-                     "timing": [{"related_pin": clock, "timing_type": "rising_edge",
-                                 "timing_sense": "non_unate", "index_1": index_1, "index_2": index_2,
-                                 **tables}],
-                     "internal_power": [{"related_pin": clock, "index_1": index_1, "index_2": index_2,
-                                         **energies}]}
+        if pin not in capacitance:
+            raise CharacterisationError(f"{name}: input {pin} is neither {kind.related} nor its complement")
+        pins[pin] = {"direction": "input", "capacitance": capacitance[pin] * 1e12}
+        if spec.get("complement"):
+            pins[pin]["complementary"] = spec["complement"]
+        pins[pin] |= extras.get(pin, {})
     area = json.loads(Path(config["root"], "build", "layout", f"{name}.json").read_text())["area_um2"]
+    states = found["leakage"]
     return {"name": name, "area": area,
             "power_pins": {"VCC": "primary_power", "VEE": "primary_ground"},
-            "ff": description["ff"], "pins": pins,
+            **kind.cell(found), "pins": pins,
             "leakage": states, "cell_leakage": sum(state["value"] for state in states) / len(states)}
 
 
