@@ -1,4 +1,4 @@
-// VEE-traced buffer: Y follows A and YN is its complement.
+// VEE-traced buffer: Y follows A, and YN is its complement.
 module jt_vtb_1 (
     input  A,
     input  AN,
