@@ -39,7 +39,8 @@ def environment():
 
 def deck(corner, title, sources, control):
     # The clock comes through jt_vtb_1 on a supply of its own, so i(vcc) is the flip-flop's alone.
-    # Its VCS is a source at the corner's vcs until the reference cell exists.
+    # Its VCS is a source at the corner's vcs until the reference cell exists. The 1 TOhm shunt
+    # gives the floating pieces that Magic extracts beside resistor heads a DC path.
     return "\n".join([
         f"* jt_tff_1 {title} at {corner['corner']}",
         f".include \"{corner['header']}\"",
@@ -49,6 +50,7 @@ def deck(corner, title, sources, control):
         "vcc vcc 0 {vdd}",
         "vccclock vccclock 0 {vdd}",
         "vvcs vcs 0 {vcs}",
+        ".option rshunt=1e12",
         *sources,
         f"cq q 0 {LOAD:g}",
         f"cqn qn 0 {LOAD:g}",

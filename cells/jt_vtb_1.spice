@@ -8,19 +8,19 @@ XQ3 T VCS E1 VEE npn13G2 Nx=1 le=0.9u we=0.07u
 XR1 E1 VEE VEE rppd w=0.5u l=1.7u b=0 m=1
 
 * OUTPUT STRINGS, R2 sets the swing and R3 the high level
-XR2 VCC X VEE rppd w=0.5u l=1.7u b=0 m=1
+XR2 VCC X VEE rppd w=0.5u l=1.85u b=0 m=1
 XR3A X Y1 VEE rppd w=0.5u l=8u b=0 m=1
 XR3B Y1 Y2 VEE rppd w=0.5u l=8u b=0 m=1
 XR3C Y2 Y3 VEE rppd w=0.5u l=8u b=0 m=1
 XR3D Y3 Y4 VEE rppd w=0.5u l=8u b=0 m=1
-XR3E Y4 Y VEE rppd w=0.5u l=2.25u b=0 m=1
+XR3E Y4 Y VEE rppd w=0.5u l=2.1u b=0 m=1
 XC1 Y X cap_cmim w=28u l=5u m=1
-XR6 VCC XN VEE rppd w=0.5u l=1.7u b=0 m=1
+XR6 VCC XN VEE rppd w=0.5u l=1.85u b=0 m=1
 XR7A XN YN1 VEE rppd w=0.5u l=8u b=0 m=1
 XR7B YN1 YN2 VEE rppd w=0.5u l=8u b=0 m=1
 XR7C YN2 YN3 VEE rppd w=0.5u l=8u b=0 m=1
 XR7D YN3 YN4 VEE rppd w=0.5u l=8u b=0 m=1
-XR7E YN4 YN VEE rppd w=0.5u l=2.25u b=0 m=1
+XR7E YN4 YN VEE rppd w=0.5u l=2.1u b=0 m=1
 XC2 YN XN cap_cmim w=28u l=5u m=1
 
 * OFFSET, R5 carries I3 = (VCS - Vbe)/R8 below VCC

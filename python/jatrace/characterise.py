@@ -129,7 +129,9 @@ def header(corner):
     lines = [f".lib {models / name} {sections[kind]}" for name, kind in KIT_FILES]
     lines.append(f".include {models / 'sg13g2_bondpad.lib'}")
     values = corner_values(corner)
-    lines += [".option seed=1 noopiter", f".temp {values['temp']:g}"]
+    # A 1 TOhm shunt on every node gives the floating pieces that Magic extracts beside the
+    # resistor heads a DC path, which ngspice otherwise reports as a singular matrix.
+    lines += [".option seed=1 noopiter rshunt=1e12", f".temp {values['temp']:g}"]
     lines += [f".param {name}={value:g}" for name, value in values.items() if name != "temp"]
     return "\n".join(lines)
 

@@ -14,14 +14,14 @@ TRANSISTORS = {
 LONG = 1.65                 # origin of an 8 um piece, heads at 1.37 and 9.93 um
 RESISTORS = {
     "R1": Resistor("rppd", "VEE", "E1", "1.7u", 3.0),
-    "R2": Resistor("rppd", "X", "VCC", "1.7u", 3.0),
+    "R2": Resistor("rppd", "X", "VCC", "1.85u", 3.0),
     "R3A": Resistor("rppd", "X", "Y1", "8u", LONG), "R3B": Resistor("rppd", "Y2", "Y1", "8u", LONG),
     "R3C": Resistor("rppd", "Y2", "Y3", "8u", LONG), "R3D": Resistor("rppd", "Y4", "Y3", "8u", LONG),
-    "R3E": Resistor("rppd", "Y4", "Y", "2.25u", LONG),
-    "R6": Resistor("rppd", "XN", "VCC", "1.7u", 3.0),
+    "R3E": Resistor("rppd", "Y4", "Y", "2.1u", LONG),
+    "R6": Resistor("rppd", "XN", "VCC", "1.85u", 3.0),
     "R7A": Resistor("rppd", "XN", "YN1", "8u", LONG), "R7B": Resistor("rppd", "YN2", "YN1", "8u", LONG),
     "R7C": Resistor("rppd", "YN2", "YN3", "8u", LONG), "R7D": Resistor("rppd", "YN4", "YN3", "8u", LONG),
-    "R7E": Resistor("rppd", "YN4", "YN", "2.25u", LONG),
+    "R7E": Resistor("rppd", "YN4", "YN", "2.1u", LONG),
     "R5A": Resistor("rppd", "R51", "VCC", "8u", LONG), "R5B": Resistor("rppd", "R51", "REF", "8u", LONG),
     "R8A": Resistor("rppd", "E5", "R81", "8u", LONG), "R8B": Resistor("rppd", "VEE", "R81", "6.15u", 3.5),
     "R4A": Resistor("rppd", "R41", "REF", "8u", LONG), "R4B": Resistor("rppd", "R41", "R42", "8u", LONG),
