@@ -21,10 +21,11 @@ are fixed, every transient has a 2 ps maximum step, and a search takes at most s
 A run that fails, does not parse or leaves a table entry without a value stops the
 characterisation with the run's name, so no table ever holds a default.
 
-Every deck sets ``.option noopiter``, so the operating point starts from gmin stepping. At
-ss the plain Newton iteration on jt_vtb_1 hits a singular matrix before gmin stepping
-solves it, and a singular matrix in the log fails a run. The option leaves the figures of
-jt_tff_1 unchanged.
+Every deck sets ``.option noopiter``, so the operating point starts from gmin stepping, and
+``rshunt=1e12``, a 1 TOhm shunt on every node. At ss the plain Newton iteration on jt_vtb_1
+hits a singular matrix before gmin stepping solves it, and the extracted jt_vtb_1 has small
+floating pieces beside its resistor heads that ngspice also reports as a singular matrix.
+A singular matrix in the log fails a run. Neither option moves a figure of jt_tff_1.
 
 Measurement
 -----------
@@ -124,7 +125,8 @@ Capacitance and the Verilog delays are taken at 120 ps and 20 fF, the reference 
 (3, 2), which is close to a flip-flop output driving one buffer and the buffer driving one
 flip-flop. Leakage is taken in the two input states, ``A&!AN`` and ``!A&AN``, and each
 static run must leave Y and YN beyond their ``levels`` in the state that their functions
-give. A corner takes 39 runs: 36 table points, one capacitance run and two static states,
-about 70 s of processor time on the schematic. ``tests/test_characterise.py`` runs the kind
+give. A corner takes 39 runs: 36 table points, one capacitance run and two static states.
+``time make liberty`` for both cells took 108 s of wall time and 9 min of processor time for
+the three corners on the 8-core machine, so about 5 min are to be expected on two cores. ``tests/test_characterise.py`` runs the kind
 on an ideal buffer (1 kOhm into the load) and checks every delay against RC ln 2 and every
 transition against RC ln 4.

@@ -6,12 +6,12 @@ fixed in the plan without easing a requirement. Each row names the spec row, che
 test that covers the fix, and the last column says what covers it in the tree as it
 stands.
 
-Only jt_tff_1 is built, together with jt_tff_1_pair, two abutted flip-flops extracted
-with wire resistance as a trial. A full ``signoff run signoff/jatrace.toml`` of this
-tree passes lock, and drc, lvs, pex, lef, original, logic and rebuilt on both cells.
-Each corner has a Liberty file of jt_tff_1, and the liberty and arcs checks pass on it. On
-the extracted flip-flop there are two benches, ``tff`` for the ``tff_*`` rows and ``supply``
-(``doc/supply.rst``). Everything marked "planned" comes with a later cell.
+jt_tff_1 and jt_vtb_1 are built, together with jt_tff_1_pair, two abutted flip-flops
+extracted with wire resistance as a trial. A full ``signoff run signoff/jatrace.toml`` of
+this tree passes lock, drc, lvs, pex, lef, original, logic, liberty, arcs and rebuilt on
+every cell, with Liberty of both cells at tt, ss and ff. The benches are ``tff`` (the
+flip-flop clocked through jt_vtb_1), ``vtb`` and ``supply`` (``doc/supply.rst``).
+Everything marked "planned" comes with a later cell.
 
 First review
 ------------
@@ -184,6 +184,25 @@ Found while building
      - The bench prints the stand-in result as ``tff.standin_toggle_ghz``, so
        ``tff_toggle`` stays pending until jt_vtb_1 drives the clock.
      - ``tff_toggle``, pending
+
+   * - B5
+     - jt_vtb_1 with a 100 uA tail and 80 fF speed-up capacitors gave 71 to 96 mV of clock
+       amplitude into an extracted jt_tff_1 at 4 GHz, the first edge after idle included,
+       and the flip-flop missed an edge. The string node X must settle in a quarter period,
+       and the capacitive divider onto about 33 fF of clock load must pass most of its step.
+     - 210 fF capacitors kept 0.57 um clear of the Metal5 rails, and a tail of about 215 uA
+       into 1.1 kOhm loads. The buffer now draws 335 to 438 uA, against the plan's
+       0.6 mA per slice, and still gives 130 to 155 mV. More tail current would break the
+       power budget, so the rest needs a design review.
+     - ``vtb_clock_amp``, ``tff_toggle``, pending
+   * - B6
+     - With VCS held at the corner's vcs, the VTB and flip-flop rows fail at the ``at``
+       temperatures, because the fixed level no longer sits a Vbe plus 0.25 V above ground.
+       At ff and 125 C the VTB slope is 0.962.
+     - None until jt_ref_1 exists. With vcs set to the reference's value at each
+       temperature (``signoff sim ... --at vcs=...``) the slopes are 0.988 to 1.010. The
+       R3 fault is therefore gated on ``vtb_voh`` for now.
+     - ``vtb_tracking``, ``vtb_swing``, ``tff_swing``, ``tff_current``, pending
 
 Second review
 -------------
