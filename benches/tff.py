@@ -1,7 +1,6 @@
 """The tff bench, run by signoff on the extracted jt_tff_1."""
 
 import itertools
-import os
 import sys
 from pathlib import Path
 
@@ -25,16 +24,7 @@ SEARCH = (2e9, 14e9)        # toggle search range, within the drive's triangle l
 
 # CORNER
 def environment():
-    wanted = ("DIR", "HEADER", "NETLIST", "CORNER", "VDD", "VCS")
-    missing = [f"SIGNOFF_{name}" for name in wanted if not os.environ.get(f"SIGNOFF_{name}")]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set; run the bench with 'signoff sim signoff/jatrace.toml tff'")
-    corner = {name.lower(): os.environ[f"SIGNOFF_{name}"] for name in wanted}
-    try:
-        corner["vdd"], corner["vcs"] = float(corner["vdd"]), float(corner["vcs"])
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD {corner['vdd']} or SIGNOFF_VCS {corner['vcs']} is not a number") from None
-    return corner
+    return bench.environment("tff", ("DIR", "HEADER", "NETLIST", "CORNER", "VDD", "VCS"))
 
 
 def deck(corner, title, sources, control):

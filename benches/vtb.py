@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -20,16 +19,7 @@ TAIL = 0.5e-9
 
 # CORNER
 def environment():
-    wanted = ("DIR", "HEADER", "NETLIST", "CORNER", "VDD", "VCS", "TEMP", "RES")
-    missing = [f"SIGNOFF_{name}" for name in wanted if not os.environ.get(f"SIGNOFF_{name}")]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set; run the bench with 'signoff sim signoff/jatrace.toml vtb'")
-    corner = {name.lower(): os.environ[f"SIGNOFF_{name}"] for name in wanted}
-    for name in ("vdd", "vcs", "temp"):
-        try:
-            corner[name] = float(corner[name])
-        except ValueError:
-            raise BenchError(f"SIGNOFF_{name.upper()} {corner[name]} is not a number") from None
+    corner = bench.environment("vtb", ("DIR", "HEADER", "NETLIST", "CORNER", "VDD", "VCS", "TEMP", "RES"))
     if corner["res"] not in equation12.SHEET:
         raise BenchError(f"SIGNOFF_RES {corner['res']} is none of {', '.join(equation12.SHEET)}")
     if not SWEEP[0] <= corner["vdd"] <= SWEEP[1]:

@@ -115,7 +115,7 @@ cannot read, or two strings that differ. The values it takes are:
 The ``vtb`` bench measures the slope of VOH from a DC sweep of VCC from 1.8 to 2.1 V,
 for Y with A high and for YN with A low, with VCS from an ideal source at the corner's
 ``vcs``, and prints it as ``vtb.dvoh_dvee``. It calls the script at the run's temperature and prints the difference
-as ``vtb.eq12_error``. Until jt_vtb_1 is drawn, the bench runs on its schematic.
+as ``vtb.eq12_error``. It runs on the extracted jt_vtb_1.
 
 =====  ===========  =========  =============  ========  =========
 Run    Temperature  rd         Equation (12)  Measured  Error
@@ -132,7 +132,8 @@ The equation column was printed by these commands, from the project's root:
 * ff: ``PYTHONPATH=python python3 -m jatrace.equation12 --temperature -40 --vcs 1.10 --res bcs``
 
 The measured column is ``vtb.dvoh_dvee`` and the error ``vtb.eq12_error`` from
-``signoff sim signoff/jatrace.toml vtb --schematic --corner tt`` (and ``ss``, ``ff``).
+``signoff sim signoff/jatrace.toml vtb --corner tt`` (and ``ss``, ``ff``) on the extracted
+cell, which gave the same slopes as the schematic to five digits.
 Every run is inside the ``vtb_tracking`` and ``vtb_eq12`` limits. The ss run is the
 closest, 0.004 above the floor of ``vtb_tracking``, and its measured slope is 0.013 under
 the equation.

@@ -386,3 +386,21 @@ def test_vtb_input_edge_fits_the_burst():
 def test_stop_time_written_twice_is_dropped():
     wave = bench.table(CASES / "wave_stop_twice.txt", ["v(clk)", "v(q)"])
     assert list(wave["time"]) == [0.0, 1e-12, 2e-12]
+
+
+def test_environment_reads_numbers(monkeypatch):
+    for name, value in (("DIR", "/tmp"), ("VDD", "2.1"), ("TEMP", "-40")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    corner = bench.environment("tff", ("DIR", "VDD", "TEMP"))
+    assert corner == {"dir": "/tmp", "vdd": 2.1, "temp": -40.0}
+
+
+@pytest.mark.parametrize("vdd", [None, "two"])
+def test_environment_missing_or_garbled_fails(monkeypatch, vdd):
+    monkeypatch.setenv("SIGNOFF_DIR", "/tmp")
+    if vdd is None:
+        monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    with pytest.raises(BenchError):
+        bench.environment("tff", ("DIR", "VDD"))

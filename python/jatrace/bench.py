@@ -77,6 +77,24 @@ def parallel(calls):
         return [future.result() for future in futures]
 
 
+# SIGNOFF ENVIRONMENT
+NUMBERS = ("VDD", "VCS", "TEMP")
+
+
+def environment(bench_name, wanted):
+    """{name: value} of the SIGNOFF_* variables of a command bench; VDD, VCS and TEMP as numbers."""
+    missing = [f"SIGNOFF_{name}" for name in wanted if not os.environ.get(f"SIGNOFF_{name}")]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; run the bench with 'signoff sim signoff/jatrace.toml {bench_name}'")
+    corner = {name.lower(): os.environ[f"SIGNOFF_{name}"] for name in wanted}
+    for name in (name for name in wanted if name in NUMBERS):
+        try:
+            corner[name.lower()] = float(corner[name.lower()])
+        except ValueError:
+            raise BenchError(f"SIGNOFF_{name} {corner[name.lower()]} is not a number") from None
+    return corner
+
+
 # PRINTED VALUES
 VALUE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s+(?:from|to|at|targ|trig)\s*=.*)?\s*")
 
