@@ -43,16 +43,17 @@ places the two clock pairs at the ends and the upper pairs of both latches aroun
 loads in the middle, which keeps Q, QN, M and MN under 10 fF of wiring each.
 
 The figures below were printed by ``signoff sim signoff/jatrace.toml tff --corner C`` on
-the extracted cell, with an ideal differential clock at the corner's ``vcs`` levels
-(20 ps linear edges) and 10 fF on Q and on QN. The toggle rate is the highest rate at which
-an 8-edge burst after idle toggles Q on every rising edge, from six bisection steps.
+the extracted cell, clocked through the extracted jt_vtb_1 (LCML drive with 30 ps linear
+edges, VCS at the corner's ``vcs``) and with 10 fF on Q and on QN. The toggle rate is the
+highest drive rate at which an 8-edge burst after idle toggles Q once after every rising
+edge, from six bisection steps.
 
 ======  ==========  =======  ===========  ===========  ======
 Corner  Swing       Current  Clock to Q   Toggle rate  Energy
 ======  ==========  =======  ===========  ===========  ======
-tt      275-298 mV  101 uA   91-93 ps     5.5 GHz      400 fJ
-ss      268-302 mV  92 uA    112-116 ps   4.5 GHz      330 fJ
-ff      281-300 mV  113 uA   75 ps        6.75 GHz     470 fJ
+tt      267-290 mV  98 uA    106-110 ps   4.06 GHz     354 fJ
+ss      258-292 mV  89 uA    128-134 ps   3.5 GHz      295 fJ
+ff      270-289 mV  109 uA   87-90 ps     4.81 GHz     408 fJ
 ======  ==========  =======  ===========  ===========  ======
 
 The swing range covers Q and QN in both clock states, and the lower end is the holding

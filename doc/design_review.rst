@@ -53,7 +53,9 @@ First review
      - ``vtb_tracking`` and ``ref_vcs_supply`` tightened to 0.975 to 1.025, and every
        slice's current held within 5 % from 1.8 to 2.1 V with the real reference and VTB.
      - ``cnt4_current_supply``, ``vtb_tracking``, ``ref_vcs_supply``
-     - Planned, with jt_vtb_1, jt_ref_1 and jt_cnt4_1.
+     - Partly. ``vtb_tracking`` runs on the extracted jt_vtb_1 and gives 0.979 to 1.014 at
+       tt, ss and ff (row B6 for the ``at`` temperatures). ``ref_vcs_supply`` and
+       ``cnt4_current_supply`` are planned with jt_ref_1 and jt_cnt4_1.
    * - 4
      - With A[i+1] taken from Q[i] each stage toggles when the previous Q rises, so the
        counter counts 0, 15, 14, 13.
@@ -69,7 +71,9 @@ First review
      - A cap_cmim of about 80 fF across R3 on each output, the flip-flop's toggle row
        clocked through the real VTB, and the count rate judged on bursts after idle.
      - ``vtb_clock_amp``, ``vtb_delay``, ``tff_toggle`` through jt_vtb_1, ``cnt4_rate``
-     - Planned, with jt_vtb_1 and jt_cnt4_1.
+     - Partly. The ``vtb`` bench measures the amplitude on bursts after idle, and the
+       ``tff`` bench clocks the flip-flop through the extracted jt_vtb_1. Both rows are
+       still short at ss (row B5). ``cnt4_rate`` is planned with jt_cnt4_1.
    * - 6
      - A carry ripples for about 680 ps, so a per-step check at 4 GHz fails a correct
        counter and READ can capture a count in transit.
@@ -96,7 +100,9 @@ First review
      - A flip-flop variant with exchanged master inputs in the third slice, R3 made 15 %
        larger, and one named entry for each check a fault must break.
      - the ``[[fault]]`` entries
-     - Planned. No ``[[fault]]`` is listed yet, so the faults check is not applicable.
+     - Partly. ``tests/faults/vtb_r3_unequal.patch`` makes R3 15 % larger on both strings
+       (slopes 1.11 to 1.15) and is gated on ``vtb_voh`` for now (row B6). The counter's
+       fault comes with jt_cnt4_1.
    * - 9
      - jt_tff_1 has no VCS pin, so its current follows the clock high level and fixed
        clock levels run it at 139 uA (ss with tt levels) or 60 uA (tt with ss levels).
@@ -169,11 +175,12 @@ Found while building
        clock to Q into 10 fF was 161 ps at tt against 67 ps on the schematic.
      - The clock pairs moved to the cell ends and the upper pairs of both latches to the
        loads in the middle, and nets that switch in opposite directions never share
-       neighbouring trunks (unit test). Q now carries 8.7 fF and clock to Q is 91 to 93 ps.
+       neighbouring trunks (unit test). Q now carries 8.7 fF, and clock to Q with an ideal clock is 91 to 93 ps.
      - ``tff_clk_q``, ``tests/test_layout.py``
    * - B3
      - ``tff_clk_q`` (at most 60 ps) is missed by the circuit itself into the bench's
-       10 fF load: 67 ps at tt and 84 ps at ss on the schematic, 93 and 116 ps extracted.
+       10 fF load: with an ideal clock 67 ps at tt and 84 ps at ss on the schematic and 93
+       and 116 ps extracted, and 106 to 110 and 127 to 132 ps clocked through jt_vtb_1.
      - None yet. The row stays pending with its measured values. A lighter load, a
        follower or more current per latch would each change the plan's levels or power,
        so each needs a design review first.
@@ -181,10 +188,10 @@ Found while building
    * - B4
      - With a fixed stand-in clock, the toggle row passed (5.5, 4.5 and 6.75 GHz), although
        the row is defined as clocked through jt_vtb_1.
-     - The bench prints the stand-in result as ``tff.standin_toggle_ghz``, so
-       ``tff_toggle`` stays pending until jt_vtb_1 drives the clock.
-     - ``tff_toggle``, pending
-
+     - The stand-in result was printed under its own name until jt_vtb_1 existed. The
+       ``tff`` bench now clocks the flip-flop through the extracted jt_vtb_1, which gives
+       4.06, 3.5 and 4.81 GHz at tt, ss and ff.
+     - ``tff_toggle``, pending at ss
    * - B5
      - jt_vtb_1 with a 100 uA tail and 80 fF speed-up capacitors gave 71 to 96 mV of clock
        amplitude into an extracted jt_tff_1 at 4 GHz, the first edge after idle included,
