@@ -139,3 +139,19 @@ def test_flip_flop_pins(flip_flop):
         assert tech.on_grid((x0 + x1) / 2, tech.WIDTH_GRID)
     vcc = rects(text, "PIN VCC")
     assert not (vcc["Metal5"] & region((0, tech.VCC_M5.y0, cell.width, tech.PITCH))).is_empty()
+
+
+def test_buffer_covers_all_its_metal_up_to_top_metal():
+    from jatrace.cells import jt_vtb_1
+    cell, _ = jt_vtb_1.build()
+    text = lef.from_cell(cell)
+    covered = {}
+    for section in [f"PIN {net}" for net in cell.pins] + ["OBS"]:
+        for layer, shapes in rects(text, section).items():
+            covered.setdefault(layer, db.Region())
+            covered[layer] += shapes
+    for layer in tech.ROUTING:
+        drawn = db.Region(cell.top.begin_shapes_rec(cell.index(layer)))
+        assert (covered.get(layer, db.Region()) ^ drawn).is_empty(), layer
+    assert not covered["TopMetal1"].is_empty()
+    assert "PIN VCS" in text
