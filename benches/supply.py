@@ -1,10 +1,9 @@
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
-from jatrace.headroom import margin, read_printed, settled, stack, worst
+from jatrace import bench
+from jatrace.headroom import margin, settled, stack, worst
 
 DECK = """* jt_tff_1 with a static clock at the corner's vcs levels
 .include "{header}"
@@ -47,7 +46,6 @@ PATHS = [
     ("master data", ("q_low", "qn_low"), "xlow.mde", "clkn_low", "xlow.me"),
     ("slave hold", ("q_low", "qn_low"), "xlow.she", "clkn_low", "xlow.se"),
 ]
-FAILURES = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.IGNORECASE | re.MULTILINE)
 EARLIEST = 5e-9             # least time of the first sample
 
 
@@ -58,24 +56,16 @@ def main():
     # A plain .op is not used. At 125 C its direct solve stops on a NaN in the npn13G2
     # self-heating, and gmin stepping then lands on the balanced point of the holding latch.
     # Only the settled end state is read, so the settling run takes a 50 ps step.
-    deck = folder / "supply.sp"
-    deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                                late=" ".join(f"v({node})[last]" for node in nodes),
-                                early=" ".join(f"v({node})[early]" for node in nodes)))
+    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                       late=" ".join(f"v({node})[last]" for node in nodes),
+                       early=" ".join(f"v({node})[early]" for node in nodes))
+    log = bench.run(folder / "supply", deck, "supply")
 
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "supply.log").write_text(log)
-    if done.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {done.returncode}; see {folder / 'supply.log'}")
-    if failure := FAILURES.search(log):
-        raise RuntimeError(f"ngspice: {failure[0].strip()}; see {folder / 'supply.log'}")
-
-    times = read_printed(log, ["time[early]"])
+    times = bench.measures(log, ["time[early]"])
     if times["time[early]"] < EARLIEST:
         raise RuntimeError(f"the first sample is at {times['time[early]']:.3g} s, too early to judge settling")
-    late = read_printed(log, [f"v({node})[last]" for node in nodes])
-    early = read_printed(log, [f"v({node})[early]" for node in nodes])
+    late = bench.measures(log, [f"v({node})[last]" for node in nodes])
+    early = bench.measures(log, [f"v({node})[early]" for node in nodes])
     volts = settled({node: early[f"v({node})[early]"] for node in nodes}, {node: late[f"v({node})[last]"] for node in nodes})
 
     stacks = [stack(name, [volts[base] for base in bases], volts[upper], volts[clock], volts[emitter])

@@ -3,7 +3,10 @@ import math
 import pytest
 
 from jatrace import headroom
-from jatrace.headroom import eq2, margin, read_printed, settled, stack, worst
+from jatrace import bench
+from jatrace.bench import BenchError
+from jatrace.headroom import eq2, margin, settled, stack, worst
+
 
 LOG = """
 Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
@@ -90,7 +93,7 @@ def test_no_paths():
 
 # READING THE RUN
 def test_typical_run():
-    volts = read_printed(LOG, NODES)
+    volts = bench.measures(LOG, NODES)
     path = stack("slave data", [volts["v(xhigh.m)[last]"], volts["v(xhigh.mn)[last]"]], volts["v(xhigh.sde)[last]"],
                  volts["v(clk_high)[last]"], volts["v(xhigh.se)[last]"])
     assert path.vbe_upper == pytest.approx(0.78432, abs=1e-5)
@@ -101,24 +104,24 @@ def test_typical_run():
 
 
 def test_missing_node():
-    with pytest.raises(ValueError, match="printed 0 times"):
-        read_printed(LOG.replace("v(xhigh.sde)", "v(xhigh.she)"), NODES)
+    with pytest.raises(BenchError, match="no line"):
+        bench.measures(LOG.replace("v(xhigh.sde)", "v(xhigh.she)"), NODES)
 
 
 def test_printed_twice():
-    with pytest.raises(ValueError, match="printed 2 times"):
-        read_printed(LOG + "v(xhigh.m)[last] = 1.8e+00\n", NODES)
+    with pytest.raises(BenchError, match="printed 2 times"):
+        bench.measures(LOG + "v(xhigh.m)[last] = 1.8e+00\n", NODES)
 
 
 @pytest.mark.parametrize("garbled", ["1.7764408721e+0x", "", "nan", "inf", "1.7764408721e+00,0.0e+00"])
 def test_garbled_value(garbled):
-    with pytest.raises(ValueError):
-        read_printed(LOG.replace("1.7764408721e+00", garbled), NODES)
+    with pytest.raises(BenchError):
+        bench.measures(LOG.replace("1.7764408721e+00", garbled), NODES)
 
 
 def test_empty_log():
-    with pytest.raises(ValueError):
-        read_printed("", NODES)
+    with pytest.raises(BenchError):
+        bench.measures("", NODES)
 
 
 @pytest.mark.parametrize("value", [None, "0.79", math.nan, math.inf, True])

@@ -96,7 +96,7 @@ def environment(bench_name, wanted):
 
 
 # PRINTED VALUES
-VALUE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s+(?:from|to|at|targ|trig)\s*=.*)?\s*")
+VALUE = re.compile(r"\s*([A-Za-z_][\w.()\[\]]*)\s*=\s*(\S+)(?:\s+(?:from|to|at|targ|trig)\s*=.*)?\s*")
 
 
 def measures(text, names):

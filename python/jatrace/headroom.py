@@ -1,5 +1,4 @@
 import math
-import re
 from dataclasses import dataclass
 
 SATURATION = 0.4            # forward Vbc allowed on the lower transistor
@@ -9,7 +8,6 @@ CONDUCTING = 0.55           # least Vbe of a transistor counted as on
 RESOLVED = 0.1              # least base difference of a pair that has switched
 SETTLED = 1e-4              # largest drift of a node over the second half of a settling run
 
-PRINTED = re.compile(r"^\s*(\S+)\s*=(.*)$", re.MULTILINE)
 
 
 @dataclass(frozen=True)
@@ -61,27 +59,6 @@ def worst(stacks):
     if not stacks:
         raise ValueError("no conducting path to judge")
     return max(stacks, key=lambda one: one.eq2())
-
-
-def read_printed(text, names):
-    """Values of ngspice 'print' lines. Every name must be printed exactly once, as a finite number."""
-    found = {}
-    for name, rest in PRINTED.findall(text):
-        found.setdefault(name.lower(), []).append(rest.strip())
-
-    values = {}
-    for name in names:
-        texts = found.get(name.lower(), [])
-        if len(texts) != 1:
-            raise ValueError(f"{name} was printed {len(texts)} times")
-        try:
-            value = float(texts[0])
-        except ValueError:
-            raise ValueError(f"{name} = {texts[0]!r} is not a number") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{name} is {value}")
-        values[name] = value
-    return values
 
 
 def settled(early, late):
