@@ -2,7 +2,9 @@
 
 import os
 import re
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -37,7 +39,17 @@ def load_library():
     for path in (python, os.path.join(python, "pycell4klayout-api", "source", "python")):
         if path not in sys.path:
             sys.path.append(path)
-    import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+
+    # The library writes each preprocessed module under a fixed name in the temporary folder
+    # and deletes it after import, so two builds at once remove each other's files. Each
+    # process therefore imports it with a temporary folder of its own.
+    shared, private = tempfile.tempdir, tempfile.mkdtemp(prefix="sg13g2_pycells_")
+    tempfile.tempdir = private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
     if db.Library.library_by_name(LIBRARY) is None:
         raise PCellError(f"{LIBRARY} did not register")
 
