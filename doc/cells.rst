@@ -4,8 +4,10 @@ Cells
 The library is a set of LSG bipolar cells after "A Voltage Compensated Series-Gate
 Bipolar Circuit Operating at Sub-2 V", built into a 4-bit hit counter that feeds
 sg13g2_stdcell logic. Every CML cell is 11.34 um high, a multiple of 0.48 um wide, and
-carries the VEE and VCC rails and the VCS and VBB tracks from edge to edge, so any two
-cells abut. The ``_1`` suffix is the drive (100 uA), as in the kit.
+carries the VEE and VCC rails, the VCS and VBB tracks on Metal3 and the VMB track on
+Metal4 over VCS from edge to edge, so any two cells abut. A trunk reaches VMB through a
+Metal4 spur, because the Metal3 under it is VCS. The ``_1`` suffix is the drive (100 uA),
+as in the kit.
 
 =================  ==================================  ====================================  ==========  ===================
 Cell               Function                            Signal pins                           Bias pins   Kind

@@ -57,3 +57,26 @@ def test_stacks_at_most_ten_microns_apart():
 def test_width_off_grid_is_refused(width):
     with pytest.raises(ValueError):
         Cell("probe", width)
+
+
+def test_bias_pins_as_a_tuple_are_inputs():
+    cell = Cell("probe", 9.6)
+    cell.frame(bias_pins=("VCS",))
+    assert cell.pins["VCS"]["direction"] == "INPUT"
+    assert "VMB" not in cell.pins and "VBB" not in cell.pins
+
+
+def test_bias_pins_as_a_mapping_keep_their_directions():
+    cell = Cell("probe", 9.6)
+    cell.frame(bias_pins={"VCS": "OUTPUT", "VBB": "INPUT", "VMB": "OUTPUT"})
+    assert {net: cell.pins[net]["direction"] for net in tech.TRACKS} == {
+        "VCS": "OUTPUT", "VBB": "INPUT", "VMB": "OUTPUT"}
+    (layer, x0, y0, x1, y1), = cell.pins["VMB"]["shapes"]
+    assert (layer, x0, x1) == ("Metal4", 0, 9.6)
+    assert (y0, y1) == pytest.approx((tech.VMB_TRACK.y0, tech.VMB_TRACK.y1))
+
+
+@pytest.mark.parametrize("bias_pins", [("VXX",), {"VMB": "OUT"}, "VMB", {"VEE": "INPUT"}])
+def test_garbled_bias_pins_are_refused(bias_pins):
+    with pytest.raises(ValueError):
+        Cell("probe", 9.6).frame(bias_pins=bias_pins)

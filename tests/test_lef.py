@@ -5,6 +5,7 @@ import pytest
 
 from jatrace import lef, tech
 from jatrace.cells import jt_tff_1
+from jatrace.layout import Cell
 
 WIDTH = 4.8
 
@@ -155,3 +156,36 @@ def test_buffer_covers_all_its_metal_up_to_top_metal():
         assert (covered.get(layer, db.Region()) ^ drawn).is_empty(), layer
     assert not covered["TopMetal1"].is_empty()
     assert "PIN VCS" in text
+
+
+def framed(bias_pins):
+    cell = Cell("probe", 9.6)
+    cell.frame(bias_pins=bias_pins)
+    return cell, lef.from_cell(cell)
+
+
+def test_vmb_pin_on_metal4_with_its_direction():
+    cell, text = framed({"VCS": "OUTPUT", "VBB": "OUTPUT", "VMB": "OUTPUT"})
+    for net, track in tech.TRACKS.items():
+        pin = rects(text, f"PIN {net}")
+        assert list(pin) == [track.layer]
+        assert (pin[track.layer] ^ region((0, track.y0, cell.width, track.y1))).is_empty()
+        section = re.search(rf"^  PIN {net}\n(.*?)^  END {net}", text, re.S | re.M).group(1)
+        assert "DIRECTION OUTPUT ;" in section
+    assert "Metal4" not in rects(text, "OBS")
+
+
+def test_vmb_without_a_pin_is_obstruction():
+    cell, text = framed(("VCS",))
+    assert "PIN VMB" not in text and "PIN VBB" not in text
+    assert re.search(r"^  PIN VCS\n    DIRECTION INPUT ;", text, re.M)
+    obs = rects(text, "OBS")
+    track = tech.VMB_TRACK
+    assert (region((0, track.y0, cell.width, track.y1)) - obs["Metal4"]).is_empty()
+
+
+def test_flip_flop_obstructs_all_three_tracks(flip_flop):
+    cell, text = flip_flop
+    obs = rects(text, "OBS")
+    for track in tech.TRACKS.values():
+        assert (region((0, track.y0, cell.width, track.y1)) - obs[track.layer]).is_empty()

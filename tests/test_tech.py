@@ -1,10 +1,14 @@
+import klayout.db as db
 import pytest
 
 from jatrace import tech
+from jatrace.cells import GENERATORS
+
+BANDS = [tech.VEE_M1, tech.VEE_M5, tech.VCC_M1, tech.VCC_M5, tech.VCS_TRACK, tech.VBB_TRACK, tech.VMB_TRACK]
 
 
 def test_rails_and_tracks_inside_the_pitch():
-    for band in [tech.VEE_M1, tech.VEE_M5, tech.VCC_M1, tech.VCC_M5, tech.VCS_TRACK, tech.VBB_TRACK]:
+    for band in BANDS:
         assert 0 <= band.y0 < band.y1 <= tech.PITCH
 
 
@@ -24,11 +28,25 @@ def test_track_widths_and_centres():
     assert tech.VBB_TRACK.width == pytest.approx(0.30)
     assert tech.VCS_TRACK.centre == pytest.approx(1.47)
     assert tech.VBB_TRACK.centre == pytest.approx(9.87)
+    assert tech.VMB_TRACK.width == pytest.approx(0.30)
+    assert tech.VMB_TRACK.centre == pytest.approx(1.47)
+
+
+def test_track_layers():
+    assert {net: track.layer for net, track in tech.TRACKS.items()} == {
+        "VCS": "Metal3", "VBB": "Metal3", "VMB": "Metal4"}
+
+
+def test_vmb_clears_the_metal4_stack_pads():
+    for m1, _ in tech.RAILS.values():
+        pad = (m1.y0 + tech.STACK_MARGIN, m1.y1 - tech.STACK_MARGIN)
+        gap = max(tech.VMB_TRACK.y0 - pad[1], pad[0] - tech.VMB_TRACK.y1)
+        assert gap >= tech.MIN_SPACE["Metal4"]
 
 
 def test_everything_on_the_manufacturing_grid():
     values = [tech.PITCH, tech.WIDTH_GRID, tech.WIRE, tech.TRUNK_PITCH]
-    for band in [tech.VEE_M1, tech.VEE_M5, tech.VCC_M1, tech.VCC_M5, tech.VCS_TRACK, tech.VBB_TRACK]:
+    for band in BANDS:
         values += [band.y0, band.y1]
     assert all(tech.on_grid(value) for value in values)
 
@@ -52,3 +70,25 @@ def test_stack_pads_stay_inside_the_metal1_rail():
 def test_unknown_layer_is_refused():
     with pytest.raises(KeyError):
         tech.layer("Metal9")
+
+
+@pytest.fixture(scope="module", params=sorted(GENERATORS))
+def built(request):
+    cell, _ = GENERATORS[request.param]()
+    return cell
+
+
+def test_every_track_runs_from_edge_to_edge(built):
+    for net, track in tech.TRACKS.items():
+        drawn = db.Region(built.top.begin_shapes_rec(built.index(track.layer))).merged()
+        band = db.Region(db.Box(0, round(track.y0 / tech.DBU), round(built.width / tech.DBU),
+                                round(track.y1 / tech.DBU)))
+        assert (band - drawn).is_empty(), net
+
+
+def test_vmb_track_is_alone_on_metal4(built):
+    metal4 = db.Region(built.top.begin_shapes_rec(built.index("Metal4"))).merged()
+    track = tech.VMB_TRACK
+    band = db.Box(0, round(track.y0 / tech.DBU), round(built.width / tech.DBU), round(track.y1 / tech.DBU))
+    assert [polygon.bbox() for polygon in metal4.interacting(db.Region(band)).each()] == [band]
+    assert metal4.space_check(round(tech.MIN_SPACE["Metal4"] / tech.DBU)).is_empty()

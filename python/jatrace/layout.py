@@ -1,8 +1,12 @@
 """Drawing on the jatrace frame: rails, tracks, vias, wires, pins and PCells."""
 
+from collections.abc import Mapping
+
 import klayout.db as db
 
 from . import pcells, tech
+
+DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
 
 
 def _dbu(value):
@@ -70,15 +74,29 @@ class Cell:
 
     # FRAME
     def frame(self, bias_pins=()):
-        """Rails, stacks, bias tracks and the boundary; every CML cell carries all of them."""
+        """Rails, stacks, bias tracks and the boundary; every CML cell carries all of them.
+
+        bias_pins names the tracks that are pins: a mapping gives each its direction, and a
+        plain sequence makes them inputs.
+        """
+        if isinstance(bias_pins, Mapping):
+            directions = dict(bias_pins)
+        else:
+            directions = dict.fromkeys(bias_pins, "INPUT")
+        for net, direction in directions.items():
+            if net not in tech.TRACKS:
+                raise ValueError(f"{self.name}: {net} is not a bias track")
+            if direction not in DIRECTIONS:
+                raise ValueError(f"{self.name}: bias pin {net} has direction {direction!r}")
+
         for net, (m1, m5) in tech.RAILS.items():
             use = "POWER" if net == "VCC" else "GROUND"
             self.pin(net, m1.layer, 0, m1.y0, self.width, m1.y1, use=use)
             self.pin(net, m5.layer, 0, m5.y0, self.width, m5.y1, use=use, label=False)
             self.rail_stacks(net, m1)
         for net, track in tech.TRACKS.items():
-            if net in bias_pins:
-                self.pin(net, track.layer, 0, track.y0, self.width, track.y1, direction="INPUT")
+            if net in directions:
+                self.pin(net, track.layer, 0, track.y0, self.width, track.y1, direction=directions[net])
             else:
                 self.box(track.layer, 0, track.y0, self.width, track.y1)
         self.box("prBoundary", 0, 0, self.width, tech.PITCH)

@@ -115,8 +115,8 @@ def build(name, row, devices, trunks, pins, bias_pins=(), ties=()):
         cell.via("Metal1", x + BASE_X, base_y, lower_pad=0)
         cell.via("Metal1", x + COLLECTOR_X, collector_y, lower_pad=0)
         terminals.append((device.collector, x + COLLECTOR_X, collector_y))
-        if device.base in tech.TRACKS:
-            track = tech.TRACKS[device.base]
+        track = tech.TRACKS.get(device.base)
+        if track and track.layer == "Metal3":
             cell.vwire("Metal2", x + BASE_X, base_y, track.centre)
             cell.via("Metal2", x + BASE_X, track.centre)
         else:
@@ -165,6 +165,11 @@ def build(name, row, devices, trunks, pins, bias_pins=(), ties=()):
             cell.place(tie, xs[label] - 0.14, tech.VEE_M1.y0 + 0.11)
 
     # TRUNKS AND STUBS
+    # A base on a Metal4 track cannot drop to it, as the Metal3 under it is the VCS track,
+    # so it needs a trunk, which the caller joins to the track with track_spur.
+    missing = sorted({net for net, _, _ in terminals} - set(trunks))
+    if missing:
+        raise RowError(f"{name}: {', '.join(missing)} have no trunk")
     spans = {}
     for net, x, y in terminals:
         trunk = trunks[net]
@@ -190,6 +195,31 @@ def build(name, row, devices, trunks, pins, bias_pins=(), ties=()):
 def draw_trunks(cell, trunks, spans):
     for net, (low, high) in spans.items():
         cell.hwire("Metal3", trunks[net], low, high, width=TRUNK_WIDTH)
+
+
+def track_spur(cell, net, x, trunks, spans):
+    """Via3 on the Metal3 trunk of `net` at x and a Metal4 spur from it onto the net's Metal4 track."""
+    track = tech.TRACKS.get(net)
+    if track is None or track.layer != "Metal4":
+        raise RowError(f"{cell.name}: {net} has no Metal4 track")
+    half = tech.WIRE / 2
+    if not tech.on_grid(x) or x - half < -1e-9 or x + half > cell.width + 1e-9:
+        raise RowError(f"{cell.name}: the spur of {net} at x {x} is off the grid or leaves the cell")
+
+    # Metal3 pad of the via against the Metal3 tracks and the rail stack pads
+    level = trunks[net]
+    keep_out = {other: (band.y0, band.y1) for other, band in tech.TRACKS.items() if band.layer == "Metal3"}
+    for rail, (m1, _) in tech.RAILS.items():
+        keep_out[f"{rail} stack"] = (m1.y0 + tech.STACK_MARGIN, m1.y1 - tech.STACK_MARGIN)
+    for other, (y0, y1) in keep_out.items():
+        gap = max(y0 - (level + half), (level - half) - y1)
+        if gap < tech.MIN_SPACE["Metal3"] - 1e-9:
+            raise RowError(f"{cell.name}: the via of {net} at y {level} is {gap:.3f} um from the {other} Metal3")
+
+    cell.via("Metal3", x, level)
+    cell.vwire("Metal4", x, level, track.centre)
+    low, high = spans[net]
+    spans[net] = (min(low, x), max(high, x))
 
 
 # SPEED-UP CAPACITORS

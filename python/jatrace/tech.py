@@ -30,9 +30,10 @@ VCC_M1 = Band("Metal1", PITCH - 1.0, PITCH)
 VCC_M5 = Band("Metal5", PITCH - 2.0, PITCH)
 VCS_TRACK = Band("Metal3", 1.47 - 0.15, 1.47 + 0.15)
 VBB_TRACK = Band("Metal3", 9.87 - 0.15, 9.87 + 0.15)
+VMB_TRACK = Band("Metal4", 1.47 - 0.15, 1.47 + 0.15)   # over VCS
 
 RAILS = {"VEE": (VEE_M1, VEE_M5), "VCC": (VCC_M1, VCC_M5)}
-TRACKS = {"VCS": VCS_TRACK, "VBB": VBB_TRACK}
+TRACKS = {"VCS": VCS_TRACK, "VBB": VBB_TRACK, "VMB": VMB_TRACK}
 
 STACK_SPACING = 10.0        # greatest distance between rail via stacks
 STACK_MARGIN = 0.1          # stack pads keep this far inside the Metal1 rail
