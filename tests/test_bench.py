@@ -110,6 +110,21 @@ def test_settled_just_inside_and_just_past():
         bench.settled(1.7764, 1.7764 + 1.01e-3, 1e-3, "Q")
 
 
+@pytest.mark.parametrize("value, passes", [(169.9, True), (170.1, False), (130.1, True), (129.9, False)])
+def test_within_just_inside_and_just_past_each_limit(value, passes):
+    if passes:
+        assert bench.within(value, 130, 170, "VCC - VBB") == value
+    else:
+        with pytest.raises(BenchError, match="VCC - VBB is .* outside 130 to 170"):
+            bench.within(value, 130, 170, "VCC - VBB")
+
+
+@pytest.mark.parametrize("value, low, high", [(math.nan, -25, 25), (0.0, 25, -25)])
+def test_within_without_a_value_or_a_range_fails(value, low, high):
+    with pytest.raises(BenchError):
+        bench.within(value, low, high, "VCS error")
+
+
 # SLOPES
 @pytest.mark.parametrize("low, high", [(1.8, 2.1), (2.1, 1.8)])
 def test_node_a_fixed_height_above_ground_traces_vee(low, high):
@@ -181,6 +196,128 @@ def test_rc_stage_delay_against_hand_calculation(tmp_path):
     assert [direction for _, direction in found] == [1, -1]
     for delay, _ in found:
         assert delay == pytest.approx(expected, rel=0.02)
+
+
+# SETTLING
+RAMP_END = 1e-6
+FINALS = {"vcs": 1.04, "vbb": 1.85}
+
+
+def start_up(settle, stop=2e-6, step=1e-9):
+    """VCS rising from 0 V and VBB falling from VCC = 2 V after the ramp, each an exponential that enters its
+    1 % band settle[name] after the end of the ramp. The grid is offset so no sample falls on an entry."""
+    time = np.arange(0.0, stop, step) + 0.37 * step
+    time[0] = 0.0
+    traces = {}
+    for name, begin in (("vcs", 0.0), ("vbb", 2.0)):
+        final = FINALS[name]
+        tau = settle[name] / math.log(abs(begin - final) / (0.01 * final))
+        after = np.clip(time - RAMP_END, 0.0, None)
+        traces[name] = final + (begin - final) * np.exp(-after / tau)
+    return time, traces
+
+
+@pytest.mark.parametrize("settle", [499.5e-9, 500.5e-9])
+def test_settle_just_inside_and_just_past_500_ns(settle):
+    time, traces = start_up({"vcs": settle, "vbb": 100e-9})
+    found = bench.settle_time(time, traces, FINALS, RAMP_END)
+    assert found == pytest.approx(settle, abs=0.01e-9)
+    assert (found > 500e-9) == (settle > 500e-9)
+
+
+@pytest.mark.parametrize("vbb, message", [(2.0, "vbb ends at 2, 8.11% from"), (1.85, "vcs ends at 0, 100.00% from")])
+def test_stuck_reference_never_settles(vbb, message):
+    time = np.linspace(0.0, 2e-6, 2001)
+    traces = {"vcs": np.zeros_like(time), "vbb": np.full_like(time, vbb)}
+    with pytest.raises(BenchError, match=f"{message} .* never settled"):
+        bench.settle_time(time, traces, FINALS, RAMP_END)
+
+
+@pytest.mark.parametrize("vcs, vbb", [(300e-9, 120e-9), (120e-9, 300e-9)])
+def test_settle_is_the_later_output_in_both_orders(vcs, vbb):
+    time, traces = start_up({"vcs": vcs, "vbb": vbb})
+    assert bench.settle_time(time, traces, FINALS, RAMP_END) == pytest.approx(300e-9, abs=0.01e-9)
+
+
+def test_settle_counts_the_last_entry_into_the_band():
+    # in at 99 ns, out over 1.01 V at 116.7 ns, back in at 216.7 ns
+    corners = [(0.0, 0.0), (RAMP_END, 0.5), (RAMP_END + 100e-9, 1.0), (RAMP_END + 150e-9, 1.03),
+               (RAMP_END + 250e-9, 1.0), (2e-6, 1.0)]
+    time = np.arange(0.0, 2e-6, 1e-9)
+    wave = np.interp(time, *zip(*corners))
+    found = bench.settle_time(time, {"vcs": wave}, {"vcs": 1.0}, RAMP_END)
+    assert found == pytest.approx(150e-9 + 100e-9 * 2 / 3, abs=1e-12)
+
+
+def test_settle_inside_from_the_ramp_end_is_zero():
+    time = np.linspace(0.0, 2e-6, 2001)
+    traces = {"vcs": np.full_like(time, 1.04 * 1.009), "vbb": np.full_like(time, 1.85 * 0.991)}
+    assert bench.settle_time(time, traces, FINALS, RAMP_END) == 0.0
+
+
+def test_settle_from_a_wrdata_file():
+    # VCS enters 1.04 V +- 10.4 mV at 29.87 ns, VBB enters 1.85 V +- 18.5 mV at 19.06 ns
+    wave = bench.table(CASES / "settle_good.txt", ["v(vcs)", "v(vbb)"])
+    traces = {"vcs": wave["v(vcs)"], "vbb": wave["v(vbb)"]}
+    found = bench.settle_time(wave["time"], traces, FINALS, 10e-9)
+    assert found == pytest.approx(10e-9 + (0.04 - 0.0104) / 0.03 * 10e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("settle_missing_column.txt", "columns"),
+    ("settle_garbled.txt", "not numbers"),
+    ("settle_absent.txt", "was not written"),
+])
+def test_bad_settle_waveform_fails(name, message):
+    with pytest.raises(BenchError, match=message):
+        bench.table(CASES / name, ["v(vcs)", "v(vbb)"])
+
+
+def bad_settle(change):
+    time, traces = start_up({"vcs": 300e-9, "vbb": 100e-9})
+    arguments = {"time": time, "traces": traces, "finals": dict(FINALS), "start": RAMP_END}
+    change(arguments)
+    return arguments
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda arguments: arguments.update(start=2.5e-6), "does not cover"),
+    (lambda arguments: arguments.update(start=arguments["time"][-1]), "does not cover"),
+    (lambda arguments: arguments["finals"].pop("vbb"), "differ"),
+    (lambda arguments: arguments["finals"].update(vref=1.2), "differ"),
+    (lambda arguments: arguments["finals"].update(vcs=math.nan), "no band"),
+    (lambda arguments: arguments["finals"].update(vbb=0.0), "no band"),
+    (lambda arguments: arguments["traces"].update(vcs=arguments["traces"]["vcs"][:-1]), "samples"),
+    (lambda arguments: arguments.update(time=arguments["time"][::-1].copy()), "does not rise"),
+    (lambda arguments: arguments["traces"].update(vbb=np.where(arguments["time"] > 1.5e-6, math.nan, 1.85)), "not finite"),
+    (lambda arguments: arguments.update(tolerance=0.0), "tolerance"),
+])
+def test_settle_with_bad_arguments_fails(change, message):
+    with pytest.raises(BenchError, match=message):
+        bench.settle_time(**bad_settle(change))
+
+
+def test_rc_settle_against_hand_calculation(tmp_path):
+    resistance, capacitance = 1e3, 10e-12
+    deck = "\n".join([
+        "* rc settle",
+        "vin in 0 pwl(0 0 1p 1)",
+        f"r1 in out {resistance:g}",
+        f"c1 out 0 {capacitance:g}",
+        ".control",
+        "tran 0.1n 100n 0 0.1n",
+        "set wr_singlescale", "set wr_vecnames",
+        "wrdata wave.txt v(out)",
+        ".endc",
+        ".end",
+        "",
+    ])
+    bench.run(tmp_path / "rc", deck)
+    wave = bench.table(tmp_path / "rc" / "wave.txt", ["v(out)"])
+    found = bench.settle_time(wave["time"], {"out": wave["v(out)"]}, {"out": 1.0}, 0.0)
+
+    # a first-order step is within 1 % from RC ln 100 on, 46.05 ns here
+    assert found == pytest.approx(resistance * capacitance * math.log(100), rel=1e-3)
 
 
 # TOGGLE CHECK

@@ -175,6 +175,17 @@ def settled(late, early, tolerance, what):
         raise BenchError(f"{what} moved from {early:.6g} to {late:.6g}, more than {abs(tolerance):.3g}, so it has not settled")
 
 
+def within(value, low, high, what):
+    """Fail unless value lies in [low, high]; return it."""
+    if not low <= high:
+        raise BenchError(f"the limits of {what} are {low:g} to {high:g}, an empty range")
+    if not math.isfinite(value):
+        raise BenchError(f"{what} is {value}, not a number to check")
+    if not low <= value <= high:
+        raise BenchError(f"{what} is {value:.6g}, outside {low:g} to {high:g}")
+    return value
+
+
 # SLOPES
 def paper_slope(supply_low, value_low, supply_high, value_high):
     """dV/dVEE in the paper's convention, 1 - dV/dVCC, of a node measured from VEE at two VCC values."""
@@ -197,6 +208,60 @@ def crossings(time, values, level, direction=0):
         share = (level - values[index]) / (values[index + 1] - values[index])
         found.append(float(time[index] + share * (time[index + 1] - time[index])))
     return found
+
+
+def settle_time(time, traces, finals, start, tolerance=0.01):
+    """Time after start from which every trace stays within tolerance * |final| of its final value to the
+    last sample, the latest over the traces, or 0 if every trace is inside from start on.
+
+    Each trace is taken as linear between samples, both to find its value at start and the moment it enters
+    its band for the last time. A trace outside its band at the last sample never settled and fails.
+    """
+    time = np.asarray(time, float)
+    if set(traces) != set(finals):
+        raise BenchError(f"the traces {', '.join(sorted(traces))} and the final values {', '.join(sorted(finals))} differ")
+    if not traces:
+        raise BenchError("no trace to measure the settle time of")
+    if not 0 < tolerance < 1:
+        raise BenchError(f"a settle tolerance of {tolerance} is not a share between 0 and 1")
+    if time.ndim != 1 or len(time) < 2:
+        raise BenchError("the waveform needs at least two samples")
+    if not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
+        raise BenchError("the time of the waveform does not rise on every sample")
+    if not time[0] <= start < time[-1]:
+        raise BenchError(f"the waveform runs from {time[0] * 1e9:.4f} to {time[-1] * 1e9:.4f} ns, "
+                         f"so it does not cover the end of the ramp at {start * 1e9:.4f} ns and a time after it")
+
+    latest = 0.0
+    for name in sorted(traces):
+        values, final = np.asarray(traces[name], float), float(finals[name])
+        if not math.isfinite(final) or final == 0:
+            raise BenchError(f"the final value of {name} is {final:g}, so it gives no band to settle in")
+        if values.shape != time.shape:
+            raise BenchError(f"{name} has {values.size} samples and the time {time.size}")
+        if not np.all(np.isfinite(values)):
+            raise BenchError(f"{name} holds a value that is not finite")
+        band = tolerance * abs(final)
+
+        # samples from start on, with the value at start itself first
+        later = time > start
+        moments = np.concatenate([[start], time[later]])
+        error = np.concatenate([[np.interp(start, time, values)], values[later]]) - final
+
+        outside = np.flatnonzero(np.abs(error) > band)
+        if len(outside) == 0:
+            continue
+        index = outside[-1]
+        if index == len(error) - 1:
+            raise BenchError(f"{name} ends at {values[-1]:.6g}, {abs(error[-1]) / abs(final):.2%} from its final "
+                             f"{final:.6g}, so it never settled within {tolerance * 100:g} %")
+
+        # The last outside sample and the inside one after it are joined by a line, which meets the band once.
+        edge = math.copysign(band, error[index])
+        share = (edge - error[index]) / (error[index + 1] - error[index])
+        entry = moments[index] + share * (moments[index + 1] - moments[index])
+        latest = max(latest, float(entry - start))
+    return latest
 
 
 def delays(edges, time, output, level=0.0):
