@@ -1,17 +1,21 @@
 Design review findings
 ======================
 
-The architecture had one design review before design work, and every finding below was
+The architecture had one design review before design work, and every finding of it was
 fixed in the plan without easing a requirement. Each row names the spec row, check or
 test that covers the fix, and the last column says what covers it in the tree as it
 stands.
 
 jt_tff_1 and jt_vtb_1 are built, together with jt_tff_1_pair, two abutted flip-flops
-extracted with wire resistance as a trial. A full ``signoff run signoff/jatrace.toml`` of
-this tree passes lock, drc, lvs, pex, lef, original, logic, liberty, arcs and rebuilt on
-every cell, with Liberty of both cells at tt, ss and ff. The benches are ``tff`` (the
+extracted with wire resistance as a trial. A full ``signoff run signoff/jatrace.toml``
+passes lock, drc, lvs, pex, lef, original, logic, liberty, arcs and rebuilt on these
+cells, with Liberty of both cells at tt, ss and ff. The benches are ``tff`` (the
 flip-flop clocked through jt_vtb_1), ``vtb`` and ``supply`` (``doc/supply.rst``).
-Everything marked "planned" comes with a later cell.
+
+jt_ref_1 is being added with its ``ref`` bench. It drives VCS, VBB and a third bias
+track, the shared mirror bias VMB on Metal4 over the VCS track. jt_vtb_1 still sets its
+own mirror current and moves onto VMB next. Everything marked "planned" or "not built
+yet" comes later.
 
 First review
 ------------
@@ -271,3 +275,160 @@ half carries 1.2 mA over 350 um, so the far slice is 0.5 x 0.066 x 1.2 x 350 = 1
 from the reference at 125 C. The plan's "about 10 mV" is the 25 C value, and
 ``rails_drop`` is judged at 125 C against a 10 mV limit, so the rails as planned miss it
 even when the counter is fed at the reference.
+
+Review of the revision
+----------------------
+
+After jt_tff_1 and jt_vtb_1 were built and measured, the plan was revised. The
+converter's CML side became an LSG pair driven by the next slice's VTB, VEE and VCC enter
+the counter only at feed points, the area budget was set per cell, and the VTB's bias
+branch moved into jt_ref_1 as the shared line VMB. The revision was reviewed in two
+rounds, the second on VMB alone, with small schematic ngspice runs on the kit's models
+(nothing extracted). The revised counter wiring held: with A from QN[i], the clock from
+Y and the converter driven from YN and Y, the counter counts up and every converter
+output follows Q[i]. No requirement was eased.
+
+First round
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 8 25 17 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Today
+   * - R1
+     - VTB strings drawn in rhigh to save area lose tracking or swing. rhigh over rppd
+       runs from 0.648 at ff and 125 C to 1.327 at ss and -40 C. With R3 and R4 in rhigh
+       and R2 in rppd the slope is 1.034 at ff and 125 C, and with R2 in rhigh as well
+       the swing moves from 230 mV to 149 and 305 mV.
+     - serious
+     - Every resistor of the tracking ratio and of the swing stays rppd of one width.
+     - ``vtb_tracking``, ``vtb_swing`` at -40 and 125 C
+     - Not built yet (jt_vtb_1 on VMB), when the ratio spans jt_ref_1 and jt_vtb_1.
+       jt_vtb_1 as built has every resistor in rppd 0.5 um wide.
+   * - R2
+     - Short rhigh strings do not match. The ratio of two 16 kOhm strings has a sigma of
+       4.4 to 4.6 % in rhigh at 0.5 by 5.9 um, against 0.71 to 0.75 % in rppd as drawn,
+       so only about 42 % of VTBs would land within 0.975 to 1.025. The strings cannot
+       shrink, which leaves the VTB near 1012 um2 and the counter near 2740 um2 per bit.
+     - serious
+     - The strings stay rppd, no smaller than in the first VTB. The area comes from the
+       shared bias branch (V3), and a stretch row runs the slope under mismatch with
+       fixed seeds.
+     - goal ``area_per_bit_um2``, the stretch mismatch row
+     - Not built yet (jt_vtb_1 on VMB and jt_cnt4_1).
+   * - R3
+     - The VTB tails of about 215 uA draw about 0.83 uA of base current each at ss and
+       125 C (beta about 260), 4.5 uA with the OR/NOR. Through a diode and 2.5 kOhm
+       (2.84 to 3.2 kOhm of output resistance) VCS drops by 12.8 to 14.3 mV, against a
+       10 mV limit.
+     - serious
+     - VCS is buffered or driven from a branch of lower output resistance, and the load
+       of ``ref_vcs_load`` is the base current of the built VTB at each corner.
+     - ``ref_vcs_load``, ref bench (jt_ref_1)
+     - Built with jt_ref_1. Figures in ``doc/cells.rst``.
+   * - R4
+     - Two benches did not fit in CI. At a 2 ps step the 1 ms ramp of ``ref_settle`` is
+       about 5 x 10^8 time points, some 21 hours per run. signoff runs every ``at``
+       combination at every corner, so the counter needs about 73 transients rather
+       than 50, and the two-core step table came to exactly 60 minutes.
+     - serious
+     - The start-up bench steps at a thousandth of the ramp while it rises and at 0.2 ns
+       in the settling window. The lowest-supply search uses 16-hit bursts and three
+       steps from a bracket seeded by equation (2). The two-core plan is 50 minutes.
+     - ``ref_settle``, ref bench (jt_ref_1), ``cnt4_vs_min``, the CI times in each
+       closing note
+     - Start-up bench built with jt_ref_1, figures in ``doc/cells.rst``. The
+       lowest-supply search is not built yet (jt_cnt4_1).
+   * - R5
+     - At ff the built cells already come to 7.24 mW before the reference.
+     - moderate
+     - The power table is redone with the shared VTB branch, which gives 6.5 mW before
+       the reference.
+     - ``cnt4_power``
+     - Not built yet (jt_cnt4_1).
+   * - R6
+     - The headroom table asked the converter for VDD of at least VCS - 0.1 V plus the
+       load drop (1.25 V at -40 C), above the 1.08 V at which its rows run. The text's
+       VCS - 0.4 V gives 0.95 V.
+     - moderate
+     - The table now reads VCS - 0.4 V plus the load drop.
+     - ``cml2cmos_*`` at VDD 1.08 V
+     - Not built yet (the converter pair).
+   * - R7
+     - With feed points at every slice, Metal1 alone lifts a slice by only about 6 mV,
+       so a test that removes Metal5 stays under the 10 mV limit and passes.
+     - moderate
+     - The case just past the limit is the counter fed only at its two ends (about
+       14 mV at 125 C). It replaces the Metal5 test of row 7.
+     - the rail script tests
+     - Not built yet (the rail script).
+
+Second round, the shared VMB
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 8 25 17 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Today
+   * - V1
+     - At 1.8 V and -40 C VMB sits about 1.00 V above ground. An npn follower would need
+       its base at 1.77 V, and a beta helper lifts the foot of R4 by a Vbe. Without a
+       buffer, ten mirror bases load a 25 uA diode, and at ss and 125 C five VTBs give a
+       slope of 0.941, VOH - VCS of +46 mV and a 5.3 % change of clock current, while a
+       bench with one VTB still passes (0.981).
+     - serious
+     - The diode branch runs at about four times one mirror's current, which gives 0.989
+       to 1.012 and VOH - VCS of -15 to -5 mV with five VTBs, or VMB is driven from a
+       stage that needs little headroom, such as a PMOS from VCC. Every bench that judges
+       a VTB puts ten mirror bases on VMB.
+     - ``vtb_tracking``, ``vtb_voh``, ``cnt4_current_supply``
+     - Not built yet (jt_vtb_1 on VMB and jt_cnt4_1). The ref bench prints the current
+       of ten VTB mirror transistors on VMB for information only.
+   * - V2
+     - The plan's equation (12) left out RE6, the emitter resistor of the reference
+       diode. With R4 as built and RE6 added the slope is 0.78 at every corner. With R4
+       trimmed so that the circuit tracks (1.0006) the old equation predicts 1.38, and
+       ``vtb_eq12`` reads -0.38.
+     - serious
+     - m (R2 + R3) = R4 + R5 + RE6 + rd, with m set by RE6 over RE7 and the emitter
+       counts. RE6 is drawn as copies of RE7.
+     - ``vtb_eq12``, the equation (12) unit tests
+     - Not built yet (jt_vtb_1 on VMB). The script and its tests still take the form of
+       the VTB as built, which has no RE6.
+   * - V3
+     - Without the branch the VTB is 55.2 um long, but mirror emitter resistors in two
+       pieces make it 61 um, and the 210 fF capacitors as drawn need about 62 um
+       (702 um2). That gives about 2450 um2 per bit.
+     - serious
+     - One 8 um piece per mirror emitter resistor (about 0.21 V) and taller capacitor
+       plates 0.21 um from the rails give 58.08 um (662 um2). With a 170 um2 converter
+       pair the budget comes to 2320 um2 per bit.
+     - goal ``area_per_bit_um2``, ``vtb_clock_amp`` measured again for the plates'
+       fringe
+     - Not built yet (jt_vtb_1 on VMB and jt_cnt4_1).
+   * - V4
+     - With a shared VMB, 5 mV of VEE lift at a slice raises its clock current by 3.8 %,
+       and 5 mV of VCC sag lowers it by 1.7 %.
+     - moderate
+     - The rail script reports VCC as well as VEE and uses about 0.76 % per mV.
+     - ``rails_drop``, the rail script's report
+     - Not built yet (the rail script and jt_cnt4_1).
+   * - V5
+     - At VOL the degenerated mirrors sit at a Vce of 0.38 V and a Vbc of +0.26 V
+       (2.1 V, 125 C), and the swing stays at 232 to 236 mV.
+     - none
+     - None needed. The case was checked and is not a fault.
+     - nothing to cover
+     - Not a fault.
