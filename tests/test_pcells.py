@@ -69,3 +69,84 @@ def test_missing_kit(monkeypatch, layout):
     monkeypatch.setenv("PDK_ROOT", "/nokit")
     with pytest.raises(pcells.PCellError):
         pcells.npn13g2(layout, nx=1)
+
+
+# PMOS AND NWELL TIE
+def shapes(cell, layer):
+    """Merged boxes of one (layer, datatype) in a PCell variant, in um."""
+    layout = cell.layout()
+    index = layout.find_layer(*layer)
+    if index is None:
+        return []
+    region = db.Region(cell.begin_shapes_rec(index)).merged()
+    return sorted((box.left, box.bottom, box.right, box.top)
+                  for box in (polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()))
+
+
+def test_pmos_draws_its_own_well_and_implant(layout):
+    cell = pcells.pmos(layout, "4u", "1u")
+    assert shapes(cell, (1, 0)) == [pytest.approx((0, 0, 1.68, 4))]                # Activ
+    assert shapes(cell, (31, 0)) == [pytest.approx((-0.31, -0.31, 1.99, 4.31))]    # NWell
+    assert shapes(cell, (14, 0)) == [pytest.approx((-0.18, -0.3, 1.86, 4.3))]      # pSD
+    assert shapes(cell, (44, 0)) == []                                              # ThickGateOx
+    assert shapes(cell, (32, 0)) == []                                              # nBuLay
+
+
+def test_pmos_terminals(layout):
+    cell = pcells.pmos(layout, "4u", "1u")
+    source, drain = shapes(cell, (8, 0))
+    assert source == pytest.approx((0.07, 0, 0.23, 4))
+    assert drain == pytest.approx((1.45, 0, 1.61, 4))
+    assert shapes(cell, (5, 0)) == [pytest.approx((0.34, -0.18, 1.34, 4.18))]      # gate, no contact
+    assert shapes(cell, (6, 0))[0][0] == pytest.approx(0.07)
+
+
+def test_pmos_fingers_share_the_width(layout):
+    cell = pcells.pmos(layout, "4u", "1u", ng=2)
+    strips = shapes(cell, (8, 0))
+    assert [strip[0] for strip in strips] == pytest.approx([0.07, 1.45, 2.83])
+    assert all(strip[3] == pytest.approx(2) for strip in strips)
+
+
+@pytest.mark.parametrize("w,l", [("0.15u", "0.13u"), ("0.3u", "0.13u"), ("0.16u", "0.5u")])
+def test_pmos_at_the_limits(layout, w, l):
+    assert pcells.pmos(layout, w, l) is not None
+
+
+@pytest.mark.parametrize("w,l,ng", [
+    ("0.145u", "1u", 1),        # under the least width
+    ("4u", "0.125u", 1),        # under the least length
+    ("0.5u", "1u", 4),          # 0.125 um fingers
+    ("4.002u", "1u", 1),        # off the grid
+    ("4u", "1.0025u", 1),
+    ("4.005u", "1u", 2),        # 2.0025 um fingers
+    ("0.155u", "1u", 1),        # narrow finger off the 10 nm grid loses its contacts
+    ("0.45u", "1u", 2),
+    ("4u", "1u", 0),
+    ("4u", "1u", 1.0),
+    ("4u", "1u", "1"),
+    ("4u", "1u", True),
+    (4, "1u", 1),
+    ("4u", "1", 1),
+])
+def test_pmos_refused(layout, w, l, ng):
+    with pytest.raises(pcells.PCellError):
+        pcells.pmos(layout, w, l, ng=ng)
+
+
+def test_ntap_draws_nwell_and_buried_layer(layout):
+    cell = pcells.ntap1(layout, "1u", "1u")
+    assert shapes(cell, (1, 0)) == [pytest.approx((0, 0, 1, 1))]
+    assert shapes(cell, (31, 0)) == [pytest.approx((-0.24, -0.24, 1.24, 1.24))]
+    assert shapes(cell, (32, 0)) == [pytest.approx((-0.24, -0.24, 1.24, 1.24))]
+    assert shapes(cell, (14, 0)) == []
+
+
+@pytest.mark.parametrize("w,l", [("0.995u", "1u"), ("1u", "0.775u"), ("1.0025u", "1u"), ("1", "1u")])
+def test_ntap_refused(layout, w, l):
+    with pytest.raises(pcells.PCellError):
+        pcells.ntap1(layout, w, l)
+
+
+def test_ntap_at_the_limits(layout):
+    assert pcells.ntap1(layout, "1u", "0.78u") is not None

@@ -102,8 +102,9 @@ class Cell:
                              rail.centre + pad / 2, use=self.pins[net]["use"], label=False)
 
     # DEVICES
-    def place(self, device, x, y, rotation=0):
-        trans = db.DCplxTrans(1.0, rotation, False, x, y)
+    def place(self, device, x, y, rotation=0, mirror=False):
+        """mirror flips the device left to right about its origin before it is turned."""
+        trans = db.DCplxTrans(1.0, rotation + (180 if mirror else 0), mirror, x, y)
         self.top.insert(db.DCellInstArray(device.cell_index(), trans))
 
     def flatten(self):
@@ -120,5 +121,5 @@ class Cell:
 
 def new_device(cell, kind, **params):
     makers = {"npn13G2": pcells.npn13g2, "rppd": pcells.rppd, "rhigh": pcells.rhigh,
-              "ptap1": pcells.ptap1, "cmim": pcells.cap_cmim}
+              "ptap1": pcells.ptap1, "ntap1": pcells.ntap1, "pmos": pcells.pmos, "cmim": pcells.cap_cmim}
     return makers[kind](cell.layout, **params)

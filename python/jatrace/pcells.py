@@ -19,7 +19,13 @@ RPPD_MIN_L = 0.5
 RHIGH_MIN_W = 0.5
 RHIGH_MIN_L = 0.96
 PTAP_MIN = 0.78
+NTAP_MIN_W = 1.0            # signoff help drawn asks this for NBL.a
+NTAP_MIN_L = 0.78
 CMIM_MIN = 1.14
+PMOS_MIN_W = 0.15           # per finger
+PMOS_MIN_L = 0.13
+PMOS_CONTACTED = 0.3        # narrower fingers lose their contacts unless on a 10 nm grid
+GRID = 0.005
 
 
 class PCellError(ValueError):
@@ -78,13 +84,16 @@ def npn13g2(layout, nx=1):
     return _variant(layout, "npn13G2", {"Nx": nx, "le": NPN_LE, "we": NPN_WE})
 
 
+def _off_grid(value, grid=GRID):
+    return abs(round(value / grid) * grid - value) > 1e-9
+
+
 def _resistor(layout, kind, w, l, min_w, min_l):
     width, length = microns(w), microns(l)
     if width < min_w or length < min_l:
         raise PCellError(f"{kind} w={w} l={l} is under the {min_w} x {min_l} um minimum")
-    for value in (width, length):
-        if abs(round(value / 0.005) * 0.005 - value) > 1e-9:
-            raise PCellError(f"{kind} w={w} l={l} is off the 5 nm grid")
+    if _off_grid(width) or _off_grid(length):
+        raise PCellError(f"{kind} w={w} l={l} is off the 5 nm grid")
     return _variant(layout, kind, {"w": w, "l": l, "b": 0, "ps": "0.18u"})
 
 
@@ -101,6 +110,30 @@ def ptap1(layout, w, l):
     if width < PTAP_MIN or length < PTAP_MIN:
         raise PCellError(f"ptap1 w={w} l={l} is under the {PTAP_MIN} um minimum")
     return _variant(layout, "ptap1", {"w": w, "l": l, "Calculate": "w,l,A"})
+
+
+def ntap1(layout, w, l):
+    width, length = microns(w), microns(l)
+    if width < NTAP_MIN_W - 1e-9 or length < NTAP_MIN_L - 1e-9:
+        raise PCellError(f"ntap1 w={w} l={l} is under the {NTAP_MIN_W} x {NTAP_MIN_L} um minimum")
+    if _off_grid(width) or _off_grid(length):
+        raise PCellError(f"ntap1 w={w} l={l} is off the 5 nm grid")
+    return _variant(layout, "ntap1", {"w": w, "l": l, "Calculate": "w,l,A"})
+
+
+def pmos(layout, w, l, ng=1):
+    """sg13_lv_pmos; w is the total width, shared equally by ng gates."""
+    if isinstance(ng, bool) or not isinstance(ng, int) or ng < 1:
+        raise PCellError(f"pmos ng={ng!r} is not a whole number of gates")
+    width, length = microns(w), microns(l)
+    finger = width / ng
+    if finger < PMOS_MIN_W - 1e-9 or length < PMOS_MIN_L - 1e-9:
+        raise PCellError(f"pmos w={w} l={l} ng={ng} is under the {PMOS_MIN_W} x {PMOS_MIN_L} um minimum finger")
+    if _off_grid(finger) or _off_grid(length):
+        raise PCellError(f"pmos w={w} l={l} ng={ng} puts a finger off the 5 nm grid")
+    if finger < PMOS_CONTACTED - 1e-9 and _off_grid(finger, 2 * GRID):
+        raise PCellError(f"pmos w={w} ng={ng}: a finger under {PMOS_CONTACTED} um must be a multiple of 10 nm")
+    return _variant(layout, "pmos", {"w": w, "l": l, "ng": ng})
 
 
 def cap_cmim(layout, w, l):

@@ -40,6 +40,7 @@ STACK_MARGIN = 0.1          # stack pads keep this far inside the Metal1 rail
 
 # KIT LAYERS (GDS layer, datatype)
 LAYERS = {
+    "NWell": (31, 0),
     "Activ": (1, 0),
     "GatPoly": (5, 0),
     "Cont": (6, 0),
