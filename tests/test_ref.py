@@ -1,0 +1,111 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from jatrace import bench
+from jatrace.bench import BenchError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+
+
+def ref_module():
+    spec = importlib.util.spec_from_file_location("ref_bench", ROOT / "benches" / "ref.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# SETTINGS
+def test_ref_needs_signoff_settings(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD",
+                 "SIGNOFF_VCS", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(BenchError, match="SIGNOFF_DIR"):
+        ref_module().environment()
+
+
+@pytest.mark.parametrize("vdd, passes", [("1.8", True), ("1.79", False), ("2.1", True), ("2.11", False)])
+def test_ref_supply_must_lie_in_the_sweep(monkeypatch, vdd, passes):
+    settings = {"DIR": "run", "HEADER": "header.spice", "NETLIST": "cells.spice", "CORNER": "tt", "VDD": vdd,
+                "VCS": "1.04", "TEMP": "25"}
+    for name, value in settings.items():
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    if passes:
+        assert ref_module().environment()["vdd"] == float(vdd)
+    else:
+        with pytest.raises(BenchError, match="outside the sweep"):
+            ref_module().environment()
+
+
+# NETLIST
+def test_transistors_of_the_reference_only():
+    found = ref_module().npn_terminals(CASES / "ref_two_cells.spice")
+    assert found == [("XQ3", "VCS", "VEE"), ("XQ6", "VMB", "e6")]
+
+
+def test_netlist_without_the_reference_fails(tmp_path):
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt jt_vtb_1 A VEE\nXQ7 Y d VEE VEE npn13g2 nx=2\n.ends\n")
+    with pytest.raises(BenchError, match="no jt_ref_1"):
+        ref_module().npn_terminals(other)
+    empty = tmp_path / "empty.spice"
+    empty.write_text(".subckt jt_ref_1 VCS VEE\nR1 VCS VEE 1k\n.ends\n")
+    with pytest.raises(BenchError, match="no npn13G2"):
+        ref_module().npn_terminals(empty)
+    with pytest.raises(BenchError, match="can't be read"):
+        ref_module().npn_terminals(tmp_path / "absent.spice")
+
+
+def test_port_nodes_are_the_top_nets():
+    ref = ref_module()
+    assert ref.node("VCS") == "v(vcs)"
+    assert ref.node("VCC") == "v(vccfree)"
+    assert ref.node("e6") == "v(xfree.e6)"
+
+
+# LEVELS AGAINST A HAND FIGURE
+# A stand-in reference of sources and resistors, with every counter load a fixed current, so
+# that each figure of the levels run is known by hand.
+STAND_IN = """* stand-in reference and buffers
+.subckt jt_ref_1 VCS VBB VMB VCC VEE
+vs s VEE 1.04
+rs s VCS 1k
+rb VCC VBB 1k
+ib VBB VEE 150u
+vm m VEE 0.95
+rm m VMB 100
+XQ1 VBB VCS e1 VEE npn13g2 nx=1
+re1 e1 VEE 100meg
+.ends
+.subckt jt_vtb_1 A AN Y YN VCS VCC VEE
+iload VCS VEE 1u
+XQ7 VCC A e7 VEE npn13g2 nx=2
+re7 e7 VEE 20k
+.ends
+"""
+
+
+def test_levels_match_the_stand_in(tmp_path, monkeypatch):
+    models = Path("/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models")
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join([f".lib {models}/cornerHBT.lib hbt_typ", f".lib {models}/cornerRES.lib res_typ",
+                                 f".lib {models}/cornerMOSlv.lib mos_tt", ".temp 25", ".param vdd=2.0",
+                                 ".param vcs=1.04", ""]))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(STAND_IN)
+    ref = ref_module()
+    corner = {"dir": str(tmp_path / "run"), "header": str(header), "netlist": str(netlist), "corner": "tt",
+              "vdd": 2.0, "vcs": 1.04, "temp": 25.0}
+    level = ref.levels(corner)
+
+    # five buffers at 1 uA and the stand-in source of jt_or3_1
+    load = level["load_run"]
+    assert 5e-6 < load < 6e-6
+    assert (level["vcs_loaded_run"] - level["vcs_run"]) == pytest.approx(-1e3 * load, rel=1e-3)
+    assert level["vcs_run"] == pytest.approx(1.04, abs=1e-6)
+    assert 2.0 - level["vbb_run"] == pytest.approx(0.15, rel=1e-3)
+    assert bench.paper_slope(1.8, level["vcs_low"], 2.1, level["vcs_high"]) == pytest.approx(1.0, abs=1e-6)
+    assert bench.paper_slope(1.8, level["vbb_low"], 2.1, level["vbb_high"]) == pytest.approx(0.0, abs=1e-4)
+    assert 0.2 < level["vbb_run"] - level["vce"]["XQ1"] < level["vcs_run"]
