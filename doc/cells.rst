@@ -64,11 +64,63 @@ latch. Energy is taken from VCC per output toggle at a 1 GHz clock.
 jt_ref_1
 --------
 
-The reference follows section II.C. VBB sits 0.15 V below VCC. VCS is Vbe plus a
-constant 0.25 V, made from a bandgap-derived current in a diode-connected npn13G2 and an
-rppd resistor, so that every switching current stays constant over temperature. VCS and
-VBB feed only bases. No transistor may have its collector on VCC and its emitter near VEE,
-because it would see the whole supply.
+The reference drives the three bias tracks of the counter. VCS sets every switching
+current, VBB is the threshold of the single-ended LCML inputs, and VMB is the base of the
+mirror transistors in every jt_vtb_1. All three feed only bases.
+
+========  ======  ======================================  ===================================
+Net       Track   Level                                   Made by
+========  ======  ======================================  ===================================
+VCS       Metal3  Vbe + 0.25 V (1.04, 0.95 and 1.10 V     shunt bandgap fed by a PMOS mirror
+                  at 25, 125 and -40 C)
+VBB       Metal3  VCC - 0.15 V                            VCS-biased current through R11
+VMB       Metal4  Vbe + RE6 I_ref, I_ref grows with VCC   R5, R4 and the diode Q6 over RE6
+========  ======  ======================================  ===================================
+
+VCS follows section II.C. The output node is held by a shunt bandgap. Q3 takes whatever
+current the feed leaves, and its base B sits a Vbe above ground. R2 carries the PTAT current
+of Q2 (the Vbe difference of Q1 and Q2 across RP, at an eight-to-one current ratio) and the
+CTAT current Vbe/RC, so that VCS - Vbe(Q3) = R2 (dVbe/RP + Vbe/RC) stays at 0.25 V over
+temperature. R1, R2, RP and RC are rhigh of one width, because only their ratios enter.
+Q3 runs near 100 uA per emitter, like the current sources it biases, so a gate's emitter
+resistor sees the same 0.25 V.
+
+The feed is a PMOS mirror from VCC. M1 carries the current of Q10, a copy of the diode Q1,
+and M2 returns four times that into VCS. A resistor feed would move VCS by its own output
+resistance over the feed resistor, about 0.1 V/V, far outside ``ref_vcs_supply``. With the
+mirror, the VCC dependence comes only from the output resistance of M2 and the start-up
+string. The shunt gives VCS an output resistance of about 0.5 kOhm, so the counter's base
+current of a few microamperes moves it by a few millivolts, where a diode and 2.5 kOhm would
+move it by about 14 mV.
+
+The PMOS loop has a zero-current state. The start-up string RST (six 8 um rhigh pieces,
+about 140 kOhm) pulls the mirror's gate P towards ground, so M2 feeds VCS even while the
+loop is off. It was sized so that the net current into VCS stays positive from the dead
+state up to the operating point at 1.8 V and -40 C, the worst case, so the cell has one DC
+solution at every supply and starts without a jump on every ramp. A weaker start-up left a
+stable state near VCS = 0.75 V at -40 C, and a start-up transistor that switched off near the
+operating point started late in the ramp with a jump that ngspice could not follow (a NaN
+in the npn13G2 self-heating). RST costs about 0.008 of the VCS supply slope, because its
+current grows with VCC.
+
+VBB hangs from VCC. Q11, biased by VCS over R13, draws a current with 0.27 V across R13, and
+R11 drops 0.15 V of it below VCC. R11 and R13 are rhigh of one width, so the drop is a ratio
+and VBB follows VCC. R12 takes 0.5 V off the collector of Q11, which would otherwise see
+1.7 V at 2.1 V.
+
+VMB carries the branch that sets the mirror current of every jt_vtb_1. The current from
+VCC through R5 and R4 into the diode Q6 (Nx = 8, over RE6) grows with the supply, and Q5
+draws I3 = (VCS - Vbe)/R8 through R5, so that the high level of the buffer sits on VCS.
+Each buffer mirror is Nx = 2 over one 8 um rppd piece (RE7), and RE6 is four copies of that
+piece in parallel, so m = 1/4 in both emitter area and degeneration and the diode branch
+runs at four times one mirror's current. Our equation (12) becomes
+m (R2 + R3) = R4 + R5 + RE6 + rd, with R2 and R3 from jt_vtb_1. R4 and R5 were set by it
+and then trimmed in a schematic run with ten mirror units on VMB and the buffer's string
+on one of them, which gave slopes of 0.989 to 1.006 and VOH - VCS of -14 to +11 mV over
+the corners and -40 to 125 C. The buffer itself moves onto VMB in the next step.
+
+No transistor has its collector on VCC. The largest Vce is that of Q11, about 1.33 V at
+2.1 V and -40 C on the schematic.
 
 The reference has a start-up path and must leave its zero-current state on every supply
 ramp from 10 ns to 1 ms. A reference that never starts sits with VCS near 0 V and VBB
@@ -78,7 +130,9 @@ against the following rule:
 * The final value of VCS and of VBB is the conducting operating point at the same corner,
   supply and temperature as the ramp.
 * That operating point must itself lie within the ``ref_vcs`` and ``ref_vbb`` limits,
-  otherwise the run fails.
+  otherwise the run fails. Away from the corner's own temperature, VCS is held to the
+  locked ``vcs`` of the corner that runs at that temperature (1.10 V at -40 C, 0.95 V at
+  125 C), because that is the level the reference must give there.
 * ``ref.settle_ns`` is the time after the end of the ramp at which both outputs are within
   1 % of those values and stay there. A run that never reaches them fails and never
   reports a time.

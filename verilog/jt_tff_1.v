@@ -20,8 +20,8 @@ module jt_tff_1 (
   assign QN = ~state;
 
   specify
-    (posedge CLK => (Q : 1'bx)) = (0.0727945, 0.0864443);
-    (posedge CLK => (QN : 1'bx)) = (0.0760424, 0.0915909);
+    (posedge CLK => (Q : 1'bx)) = (0.0728645, 0.0865604);
+    (posedge CLK => (QN : 1'bx)) = (0.0761138, 0.0917075);
   endspecify
 
 endmodule
