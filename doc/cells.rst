@@ -12,7 +12,8 @@ as in the kit.
 =================  ==================================  ====================================  ==========  ===================
 Cell               Function                            Signal pins                           Bias pins   Kind
 =================  ==================================  ====================================  ==========  ===================
-jt_ref_1           reference generator                                                       VBB, VCS    CML block
+jt_ref_1           reference generator                                                       VBB, VCS,   CML block
+                                                                                             VMB
                                                                                              (outputs)
 jt_vtb_1           VEE-traced buffer, clock driver     A, AN (LCML in), Y, YN (VTB levels)   VCS         CML block
 jt_tff_1           LSG master-slave toggle flip-flop   CLK, CLKN (VTB levels), Q, QN (LCML)              CML block
@@ -23,8 +24,8 @@ jt_cnt4_1          tiled 4-bit counter                 A, B, C (hits), P0 to P3,
 =================  ==================================  ====================================  ==========  ===================
 
 Every CML cell has the power pins VCC and VEE. jt_cml2cmos_out_1 has VDD and VSS only.
-jt_tff_1 and jt_vtb_1 are built so far. The supply levels and equation (2) are in
-``doc/supply.rst``.
+jt_tff_1 and jt_vtb_1 are built so far, and jt_ref_1 has its layout but no bench yet. The
+supply levels and equation (2) are in ``doc/supply.rst``.
 
 jt_tff_1
 --------
@@ -82,6 +83,24 @@ against the following rule:
 * ``ref.settle_ns`` is the time after the end of the ramp at which both outputs are within
   1 % of those values and stay there. A run that never reaches them fails and never
   reports a time.
+
+The layout is 90.72 um wide (1028.8 um2) and puts the row in this order:
+
+* the start-up string RSTF to RSTA, six 8 um rhigh pieces from P to VEE;
+* the PMOS mirror, M1 facing the string and M2 as four 4 um gates in the same Activ, in
+  one n-well tied to VCC by an ntap1 under the VCC rail;
+* the bandgap core Q10, Q1, Q2 and Q3, then R2 with R1 stacked above it, RC and RP;
+* R13, R12 and R11 stacked in one column, with Q11 and Q5;
+* R8 with R4 stacked above it, R5, Q6 (eight emitters) and the four RE6 pieces.
+
+P, VCS, B and B1 stay within the first 45 um. A column holds several short resistors
+bottom to top with at least 1.04 um between bodies, which is the poly space of their
+heads, and 1.1 um where both heads take a via to Metal2. Heads of one net between two
+stacked resistors are joined in Metal1, which is how R11 and R12 reach the VBB track by a
+single drop. VCS leaves its trunk for the Metal3 track down the first M2 drain, and VMB
+reaches the Metal4 track through a spur left of Q6. The mirror column is 8.51 um from the
+ring of Q10 to the body of RSTA. Substrate ties stand under the mirror and beside RCC and
+R5, since a tie's pSD must keep 0.31 um from a resistor that starts at 1.65 um.
 
 jt_vtb_1
 --------

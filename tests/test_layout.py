@@ -2,7 +2,7 @@ import pytest
 
 from jatrace import tech
 from jatrace import row
-from jatrace.cells import jt_tff_1
+from jatrace.cells import jt_ref_1, jt_tff_1
 from jatrace.layout import Cell
 
 
@@ -80,3 +80,33 @@ def test_bias_pins_as_a_mapping_keep_their_directions():
 def test_garbled_bias_pins_are_refused(bias_pins):
     with pytest.raises(ValueError):
         Cell("probe", 9.6).frame(bias_pins=bias_pins)
+
+
+# REFERENCE
+AREA_BUDGET = 1100.0
+
+
+@pytest.fixture(scope="module")
+def reference():
+    return jt_ref_1.build()
+
+
+def test_reference_width_and_area(reference):
+    cell, report = reference
+    assert tech.on_grid(report["width_um"], tech.WIDTH_GRID)
+    assert report["width_um"] == cell.width
+    assert report["area_um2"] == pytest.approx(cell.width * tech.PITCH, abs=1e-3)
+    assert report["area_um2"] <= AREA_BUDGET
+
+
+def test_reference_tracks_are_outputs(reference):
+    cell, _ = reference
+    assert {net: cell.pins[net]["direction"] for net in tech.TRACKS} == dict.fromkeys(tech.TRACKS, "OUTPUT")
+
+
+def test_reference_nets_have_one_way_out():
+    nets = {net for device in jt_ref_1.TRANSISTORS.values() for net in (device.collector, device.base, device.emitter)}
+    nets |= {net for device in jt_ref_1.RESISTORS.values() for net in (device.low, device.high)}
+    nets |= {net for mirror in jt_ref_1.MIRRORS.values() for net in (mirror.reference, mirror.output)}
+    series = {net for net in nets if net.startswith(("ST", "RC"))}
+    assert nets - set(tech.RAILS) - series - {"VBB"} == set(jt_ref_1.TRUNKS)

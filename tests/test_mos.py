@@ -30,7 +30,7 @@ def test_column_and_terminals(study):
     cell, column = study
     assert column["column_um"] == pytest.approx(4.37)
     assert cell.width == pytest.approx(12.48)
-    left, right = sorted(column["drains"].values())
+    left, right = sorted(strip for strips in column["drains"].values() for strip in strips)
     assert left[0] == pytest.approx(column["nwell_um"][0] + 0.46)
     assert right[0] - left[0] == pytest.approx(2.76)
     assert column["source_um"] == pytest.approx(left[0] + 1.38)
@@ -118,3 +118,47 @@ def test_drain_via_keeps_a_stub(trunk, expected):
 def test_drain_too_short_for_a_stub():
     with pytest.raises(MirrorError):
         mos.drain_via(Cell("probe", 12.48), "R", 1.0, (9.42, 9.62), 9.5)
+
+
+# OUTPUT OF SEVERAL GATES
+@pytest.mark.parametrize("ng", [0, -1, True, 1.5, "4"])
+def test_garbled_output_gates_are_refused(ng):
+    with pytest.raises(MirrorError):
+        Mirror("R", "O", ng=ng)
+
+
+def test_four_gate_output_shares_the_activ():
+    mirror = Mirror("R", "O", ng=4)
+    assert mirror.activ == pytest.approx(7.2)
+    assert mirror.nwell == pytest.approx(7.82)
+    cell = Cell("probe", 12.48)
+    drains = mos.draw(cell, 1.0, mirror, reference_right=False)
+    assert [x for x, _, _ in drains["R"]] == pytest.approx([1.46])
+    assert [x for x, _, _ in drains["O"]] == pytest.approx([1.46 + 2 * 1.38, 1.46 + 4 * 1.38])
+    inside = region(cell, ACTIV).inside(region(cell, NWELL))
+    boxes = [polygon.bbox().to_dtype(tech.DBU) for polygon in inside.each() if polygon.bbox().width() > 1000]
+    assert len(boxes) == 1
+    assert (boxes[0].width(), boxes[0].height()) == pytest.approx((7.2, 4.0))
+
+
+@pytest.mark.parametrize("reference_right", [False, True])
+def test_four_gate_output_terminals(reference_right):
+    mirror = Mirror("R", "O", ng=4)
+    strips = mirror.strips(1.0)
+    terminals = mirror.terminals(1.0, reference_right)
+    assert len(strips) == 6
+    assert terminals["reference"] == (strips[-1] if reference_right else strips[0])
+    assert len(terminals["outputs"]) == 2 and len(terminals["sources"]) == 3
+    assert sorted([terminals["reference"], *terminals["outputs"], *terminals["sources"]]) == sorted(strips)
+    assert mirror.tap(1.0, reference_right) == terminals["sources"][1]
+
+
+def test_gates_join_under_the_reference_drain():
+    cell = Cell("probe", 12.48)
+    mirror = Mirror("R", "O", ng=4)
+    mos.draw(cell, 1.0, mirror, reference_right=True)
+    poly = region(cell, (5, 0))
+    assert poly.count() == 1
+    contact = region(cell, (6, 0)).outside(region(cell, ACTIV))
+    assert contact.count() == 1
+    assert contact.bbox().center().x * tech.DBU == pytest.approx(mirror.terminals(1.0, True)["reference"])

@@ -86,9 +86,15 @@ def test_every_track_runs_from_edge_to_edge(built):
         assert (band - drawn).is_empty(), net
 
 
-def test_vmb_track_is_alone_on_metal4(built):
+def test_vmb_track_meets_only_spurs_on_metal4(built):
     metal4 = db.Region(built.top.begin_shapes_rec(built.index("Metal4"))).merged()
+    via3 = db.Region(built.top.begin_shapes_rec(built.index("Via3")))
     track = tech.VMB_TRACK
     band = db.Box(0, round(track.y0 / tech.DBU), round(built.width / tech.DBU), round(track.y1 / tech.DBU))
-    assert [polygon.bbox() for polygon in metal4.interacting(db.Region(band)).each()] == [band]
+    joined = metal4.interacting(db.Region(band))
+    assert joined.count() == 1
+    for spur in (joined - db.Region(band)).each():
+        box = spur.bbox()
+        assert box.width() == round(tech.WIRE / tech.DBU) and box.bottom == band.top
+        assert not via3.interacting(db.Region(spur)).is_empty()
     assert metal4.space_check(round(tech.MIN_SPACE["Metal4"] / tech.DBU)).is_empty()

@@ -42,8 +42,13 @@ class MirrorError(ValueError):
 class Mirror:
     reference: str          # diode-connected drain, also the gate
     output: str
-    w: str = "4u"
+    w: str = "4u"           # width of each gate
     l: str = "1u"
+    ng: int = 1             # gates of the output device, which share the reference's width
+
+    def __post_init__(self):
+        if isinstance(self.ng, bool) or not isinstance(self.ng, int) or self.ng < 1:
+            raise MirrorError(f"mirror output ng={self.ng!r} is not a whole number of gates")
 
     @property
     def length(self):
@@ -54,45 +59,65 @@ class Mirror:
         return pcells.microns(self.w)
 
     @property
+    def pitch(self):
+        return self.length + DEVICE_EXTRA - SHARED
+
+    @property
     def activ(self):
-        return 2 * (self.length + DEVICE_EXTRA) - SHARED
+        return round((1 + self.ng) * self.pitch + SHARED, 6)
 
     @property
     def nwell(self):
         return round(self.activ + 2 * NWELL_OVER, 6)
 
     def strips(self, x):
-        """x of the left drain, source and right drain strip centres, for an n-well from x."""
+        """x of every source and drain strip centre from left to right, for an n-well from x."""
         left = x + NWELL_OVER + STRIP_IN + STRIP / 2
-        step = self.length + DEVICE_EXTRA - SHARED
-        return tuple(round(left + k * step, 6) for k in range(3))
+        return tuple(round(left + k * self.pitch, 6) for k in range(self.ng + 2))
+
+    def terminals(self, x, reference_right=True):
+        """Strip centres of the reference drain, the output drains and the sources."""
+        strips = self.strips(x)
+        if reference_right:
+            strips = strips[::-1]
+        return {"reference": strips[0], "outputs": sorted(strips[2::2]), "sources": sorted(strips[1::2])}
+
+    def tap(self, x, reference_right=True):
+        """The source strip over the n-well tie, the middle one."""
+        sources = self.terminals(x, reference_right)["sources"]
+        return sources[len(sources) // 2]
 
 
 def draw(cell, x, mirror, reference_right=True):
-    """The mirror with its n-well from x; returns the reachable span of each drain: {net: (x, y0, y1)}."""
+    """The mirror with its n-well from x; returns the reachable span of each drain strip:
+    {net: [(x, y0, y1), ...]}."""
     activ_x = x + NWELL_OVER
-    device = mirror.activ / 2 + SHARED / 2
     tap_y = tech.PITCH - TAP_NWELL - TAP_SIZE
     top = tap_y - TAP_TO_ACTIV
     bottom = round(top - mirror.width, 6)
     if bottom + GATE_CONTACT[0] - M1_END < tech.VEE_M1.y1 + tech.MIN_SPACE["Metal1"] - 1e-9:
         raise MirrorError(f"{cell.name}: a {mirror.w} mirror does not fit between the n-well tie and the VEE rail")
 
-    # DEVICES, left one flipped so that both sources meet in the middle
-    pmos = new_device(cell, "pmos", w=mirror.w, l=mirror.l)
-    cell.place(pmos, activ_x + device, bottom, mirror=True)
-    cell.place(pmos, activ_x + device - SHARED, bottom)
-    left, source, right = mirror.strips(x)
+    # DEVICES, the left one flipped, sharing the source strip between them
+    reference = new_device(cell, "pmos", w=mirror.w, l=mirror.l)
+    total = f"{round(mirror.width * mirror.ng, 6):g}u"
+    output = new_device(cell, "pmos", w=total, l=mirror.l, ng=mirror.ng)
+    left, right, count = (output, reference, mirror.ng) if reference_right else (reference, output, 1)
+    edge = activ_x + count * mirror.pitch + SHARED
+    cell.place(left, edge, bottom, mirror=True)
+    cell.place(right, edge - SHARED, bottom)
+    strips = mirror.terminals(x, reference_right)
 
-    # NWELL TIE AND SOURCE STRAP
+    # NWELL TIE AND SOURCE STRAPS
     # One n-well up to the cell top: the kit derives an nBuLay 1 um inside a wide NWell,
     # which must overlap the tie's own nBuLay rather than stand under 1.5 um from it (NBL.b).
     cell.box("NWell", x, bottom - NWELL_OVER, x + mirror.nwell, tech.PITCH)
-    cell.place(new_device(cell, "ntap1", w=TAP, l=TAP), source - TAP_SIZE / 2, tap_y)
-    cell.box("Metal1", source - tech.WIRE / 2, top - tech.WIRE, source + tech.WIRE / 2, tech.VCC_M1.y0)
+    cell.place(new_device(cell, "ntap1", w=TAP, l=TAP), mirror.tap(x, reference_right) - TAP_SIZE / 2, tap_y)
+    for source in strips["sources"]:
+        cell.box("Metal1", source - tech.WIRE / 2, top - tech.WIRE, source + tech.WIRE / 2, tech.VCC_M1.y0)
 
     # GATES joined below the Activ, contacted under the reference drain
-    drain = right if reference_right else left
+    drain = strips["reference"]
     pad = STRIP / 2 + POLY_OVER_CONTACT
     low = bottom + GATE_CONTACT[0] - POLY_OVER_CONTACT
     gates = (activ_x + GATE_IN, activ_x + mirror.activ - GATE_IN)
@@ -103,9 +128,8 @@ def draw(cell, x, mirror, reference_right=True):
     cell.box("Metal1", drain - STRIP / 2, bottom + GATE_CONTACT[0] - M1_END, drain + STRIP / 2, bottom)
 
     # DRAINS, each reachable by a via anywhere along its strip
-    output = left if reference_right else right
     span = (round(bottom + VIA_FROM_END, 6), round(top - VIA_FROM_END, 6))
-    return {mirror.reference: (drain, *span), mirror.output: (output, *span)}
+    return {mirror.reference: [(drain, *span)], mirror.output: [(strip, *span) for strip in strips["outputs"]]}
 
 
 def drain_via(cell, net, x, span, trunk):
@@ -153,10 +177,11 @@ def study(npn_left=True, npn_margin=NPN_MARGIN, res_margin=RES_MARGIN, mirror=Mi
 
     # MIRROR, reference drain on the resistor's side
     spans = draw(cell, well, mirror, reference_right=npn_left)
-    terminals = [drain_via(cell, net, x, (y0, y1), trunks[net]) for net, (x, y0, y1) in spans.items()]
+    terminals = [drain_via(cell, net, x, (y0, y1), trunks[net])
+                 for net, strips in spans.items() for x, y0, y1 in strips]
 
     # SUBSTRATE TIE under the VEE rail, below the mirror and clear of the rppd's pSD
-    source = mirror.strips(well)[1]
+    source = mirror.tap(well, reference_right=npn_left)
     cell.place(new_device(cell, "ptap1", w=TIE, l=TIE), source - TIE_SIZE / 2, tech.VEE_M1.y0 + 0.11)
 
     # NPN13G2, collector on the output
@@ -193,7 +218,7 @@ def study(npn_left=True, npn_margin=NPN_MARGIN, res_margin=RES_MARGIN, mirror=Mi
     for net, (low, high) in reach.items():
         cell.pin(net, "Metal3", low - tech.WIRE / 2, trunks[net] - half, high + tech.WIRE / 2, trunks[net] + half)
 
-    drains = {net: (round(x - origin, 6), y0, y1) for net, (x, y0, y1) in spans.items()}
+    drains = {net: [(round(x - origin, 6), y0, y1) for x, y0, y1 in strips] for net, strips in spans.items()}
     well_span = (round(well - origin, 6), round(well - origin + mirror.nwell, 6))
     return cell, {"column_um": round(column, 6), "origin_um": round(origin, 6), "nwell_um": well_span,
                   "drains": drains, "source_um": round(source - origin, 6)}

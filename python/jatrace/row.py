@@ -1,8 +1,8 @@
-"""One row of npn13G2 and resistors between the rails, wired by Metal2 stubs to Metal3 trunks."""
+"""One row of npn13G2, resistors and PMOS mirrors between the rails, wired by Metal2 stubs to Metal3 trunks."""
 
 from dataclasses import dataclass
 
-from . import tech
+from . import mos, tech
 from .layout import Cell, new_device
 
 NPN_Y = 3.4                 # ring bottom under the VEE rail
@@ -15,15 +15,18 @@ TRANS_HALF = 2.45           # TRANS beyond the outer emitters
 POLY_TO_TRANS = 1.45        # npnG2.d1, d2 and EXTB.c against the ring pSD
 RES_PITCH = 1.44
 RES_WIDTH = 0.5
+STACK_GAP = 1.04            # body to body in one column: both heads' poly and Gat.b
 
 # npn13G2 terminals, relative to the first emitter
 BASE_Y = -1.14
 COLLECTOR_Y = {1: 1.13, 2: 1.24}
 EMITTER_PAD_Y = (-0.785, 0.77)
+EMITTER_PAD_X = 0.925       # Metal2 beyond the outer emitters
 BASE_X = -1.6
 EMITTER_X = -0.75
 COLLECTOR_X = 0.5
 VEE_TAP_Y = 0.5             # emitter strap ends on the VEE rail here
+STACK_CLEAR = 0.76          # strap to rail stack centre: Metal2 pads 0.21 apart
 
 # rppd and rhigh terminals, relative to the PCell origin
 HEAD_LOW = -0.28
@@ -31,6 +34,7 @@ HEAD_HIGH = 0.28            # above the body
 HEAD_M1 = (0.02, 0.48)
 
 TRUNK_WIDTH = 0.2
+TIE_SIZE = 0.78
 PIN_X = 2.4
 PIN_HALF = 1.5
 PIN_SPAN = (2.2, 9.5)       # clear of the rail stack pads on Metal2
@@ -51,6 +55,10 @@ class Npn:
     def trans_right(self):
         return TRANS_HALF + FINGER * (self.nx - 1)
 
+    @property
+    def collector_y(self):
+        return COLLECTOR_Y[min(self.nx, 2)]
+
 
 @dataclass(frozen=True)
 class Resistor:
@@ -69,28 +77,87 @@ class RowError(ValueError):
     pass
 
 
+def columns(row):
+    """The row as tuples of labels; a tuple in the row is a column of resistors, bottom first."""
+    return [tuple(entry) if isinstance(entry, (tuple, list)) else (entry,) for entry in row]
+
+
+def _advance(devices, previous, x, device):
+    """x of `device` placed right of `previous`, whose own x is x."""
+    last = devices[previous]
+    if isinstance(last, mos.Mirror):
+        if isinstance(device, Resistor):
+            return x + last.nwell + mos.RES_MARGIN
+        if isinstance(device, Npn):
+            return x + last.nwell + mos.NPN_MARGIN + RING_LEFT
+    elif isinstance(last, Resistor):
+        if isinstance(device, Resistor):
+            return x + RES_PITCH
+        if isinstance(device, Npn):
+            return x + RES_WIDTH + POLY_TO_TRANS + TRANS_HALF
+        if isinstance(device, mos.Mirror):
+            return x + RES_WIDTH + mos.RES_MARGIN
+    else:
+        if isinstance(device, Resistor):
+            return x + last.trans_right + POLY_TO_TRANS
+        if isinstance(device, Npn):
+            return x + last.right + RING_LEFT - RING_OVERLAP
+        if isinstance(device, mos.Mirror):
+            return x + last.right + mos.NPN_MARGIN
+    raise RowError(f"{previous} and a {type(device).__name__} cannot be neighbours")
+
+
+def _check_stack(labels, devices):
+    stack = [devices[label] for label in labels]
+    if not all(isinstance(device, Resistor) for device in stack):
+        raise RowError(f"the column {', '.join(labels)} is not all resistors")
+    for (below, lower), (above, upper) in zip(zip(labels, stack), zip(labels[1:], stack[1:])):
+        if upper.y0 - lower.top < STACK_GAP - 1e-9:
+            raise RowError(f"{above} starts {upper.y0 - lower.top:.3f} um above {below}, under {STACK_GAP} um")
+
+
 def floorplan(row, devices):
-    """x of every emitter and resistor body, and the cell width."""
+    """x of every emitter, resistor body and mirror n-well, and the cell width."""
+    flat = [label for column in columns(row) for label in column]
+    if sorted(flat) != sorted(devices):
+        raise RowError("the row and the devices do not name the same devices")
     xs = {}
     previous = None
-    for name in row:
-        device = devices[name]
-        resistor = isinstance(device, Resistor)
+    for column in columns(row):
+        if len(column) > 1:
+            _check_stack(column, devices)
+        device = devices[column[0]]
         if previous is None:
-            x = EDGE_RES if resistor else EDGE_NPN
-        elif isinstance(devices[previous], Resistor):
-            x = xs[previous] + (RES_PITCH if resistor else RES_WIDTH + POLY_TO_TRANS + TRANS_HALF)
+            if isinstance(device, mos.Mirror):
+                raise RowError(f"the mirror {column[0]} cannot stand at the cell edge")
+            x = EDGE_RES if isinstance(device, Resistor) else EDGE_NPN
         else:
-            last = devices[previous]
-            x = xs[previous] + (last.trans_right + POLY_TO_TRANS if resistor
-                                else last.right + RING_LEFT - RING_OVERLAP)
-        xs[name] = round(x, 3)
-        previous = name
+            x = _advance(devices, previous, xs[previous], device)
+        for label in column:
+            xs[label] = round(x, 3)
+        previous = column[0]
     device = devices[previous]
+    if isinstance(device, mos.Mirror):
+        raise RowError(f"the mirror {previous} cannot stand at the cell edge")
     end = xs[previous] + (RES_WIDTH + EDGE_RES if isinstance(device, Resistor) else device.right + 0.25)
-    if sorted(row) != sorted(devices):
-        raise RowError("the row and the devices do not name the same devices")
     return xs, tech.snap_up(end)
+
+
+def _check_metal2(name, wires):
+    """Metal2 of different nets that the row draws must keep the Metal2 space."""
+    space = tech.MIN_SPACE["Metal2"] - 1e-9
+    for index, (net, x0, y0, x1, y1) in enumerate(wires):
+        for other, a0, b0, a1, b1 in wires[index + 1:]:
+            if net == other:
+                continue
+            if max(a0 - x1, x0 - a1) < space and max(b0 - y1, y0 - b1) < space:
+                raise RowError(f"{name}: Metal2 of {net} at x {x0:.3f} to {x1:.3f}, y {y0:.3f} to {y1:.3f} "
+                               f"meets {other} at x {a0:.3f} to {a1:.3f}, y {b0:.3f} to {b1:.3f}")
+
+
+def _wire(net, x, y0, y1, width=tech.WIRE):
+    half = width / 2
+    return net, x - half, min(y0, y1) - half, x + half, max(y0, y1) + half
 
 
 def build(name, row, devices, trunks, pins, bias_pins=(), ties=()):
@@ -99,10 +166,12 @@ def build(name, row, devices, trunks, pins, bias_pins=(), ties=()):
     cell = Cell(name, width)
     cell.frame(bias_pins=bias_pins)
     terminals = []
+    wires = []
     npns = {}
+    stacks = cell.stack_positions()
 
     # TRANSISTORS
-    for label in row:
+    for label in xs:
         device = devices[label]
         if not isinstance(device, Npn):
             continue
@@ -110,7 +179,9 @@ def build(name, row, devices, trunks, pins, bias_pins=(), ties=()):
             npns[device.nx] = new_device(cell, "npn13G2", nx=device.nx)
         x = xs[label]
         cell.place(npns[device.nx], x, NPN_Y)
-        base_y, collector_y = NPN_Y + BASE_Y, NPN_Y + COLLECTOR_Y[device.nx]
+        wires.append((device.emitter, x - EMITTER_PAD_X, NPN_Y + EMITTER_PAD_Y[0],
+                      x + EMITTER_PAD_X + FINGER * (device.nx - 1), NPN_Y + EMITTER_PAD_Y[1]))
+        base_y, collector_y = NPN_Y + BASE_Y, NPN_Y + device.collector_y
         cell.box("Metal1", x + BASE_X - 0.2, base_y - 0.16, x - 0.9, base_y + 0.16)
         cell.via("Metal1", x + BASE_X, base_y, lower_pad=0)
         cell.via("Metal1", x + COLLECTOR_X, collector_y, lower_pad=0)
@@ -119,9 +190,14 @@ def build(name, row, devices, trunks, pins, bias_pins=(), ties=()):
         if track and track.layer == "Metal3":
             cell.vwire("Metal2", x + BASE_X, base_y, track.centre)
             cell.via("Metal2", x + BASE_X, track.centre)
+            wires.append(_wire(device.base, x + BASE_X, base_y, track.centre))
         else:
             terminals.append((device.base, x + BASE_X, base_y))
         if device.emitter == "VEE":
+            # The strap's Via1 must keep clear of the rail stack's vias.
+            near = min(abs(x - stack) for stack in stacks)
+            if near < STACK_CLEAR - 1e-9:
+                raise RowError(f"{name}: the VEE strap of {label} is {near:.3f} um from a rail stack")
             cell.vwire("Metal2", x, NPN_Y, VEE_TAP_Y)
             cell.via("Metal1", x, VEE_TAP_Y, lower_pad=0)
         elif trunks[device.emitter] < NPN_Y + EMITTER_PAD_Y[1]:
@@ -129,25 +205,68 @@ def build(name, row, devices, trunks, pins, bias_pins=(), ties=()):
         else:
             terminals.append((device.emitter, x + EMITTER_X, NPN_Y))
 
-    # RESISTORS
-    heads = {}
-    for label in row:
+    # MIRRORS, the reference drain facing a resistor neighbour
+    order = [column[0] for column in columns(row)]
+    taps = {}
+    for index, label in enumerate(order):
         device = devices[label]
-        if not isinstance(device, Resistor):
+        if not isinstance(device, mos.Mirror):
             continue
-        x = xs[label]
-        cell.place(new_device(cell, device.kind, w="0.5u", l=device.length), x, device.y0)
+        reference_right = isinstance(devices[order[index + 1]], Resistor)
+        taps[label] = device.tap(xs[label], reference_right)
+        for net, strips in mos.draw(cell, xs[label], device, reference_right).items():
+            if net not in trunks:
+                raise RowError(f"{name}: {net} has no trunk")
+            for x, y0, y1 in strips:
+                terminals.append(mos.drain_via(cell, net, x, (y0, y1), trunks[net]))
+
+    # RESISTORS, bottom to top in each column
+    heads = {}
+    for column in columns(row):
+        if not isinstance(devices[column[0]], Resistor):
+            continue
+        x = xs[column[0]]
         centre = x + RES_WIDTH / 2
-        for net, y in ((device.low, device.y0 + HEAD_LOW), (device.high, device.top + HEAD_HIGH)):
+        ends = []
+        for label in column:
+            device = devices[label]
+            cell.place(new_device(cell, device.kind, w="0.5u", l=device.length), x, device.y0)
+            ends.append([device.low, device.y0 + HEAD_LOW])
+            ends.append([device.high, device.top + HEAD_HIGH])
+
+        # Heads of one net that meet between stacked resistors are joined in Metal1.
+        groups = [(ends[0][0], [ends[0][1]])]
+        for index in range(1, len(ends)):
+            net, y = ends[index]
+            if index % 2 == 0 and net == groups[-1][0]:
+                cell.box("Metal1", x + HEAD_M1[0], groups[-1][1][-1] - 0.15, x + HEAD_M1[1], y + 0.15)
+                groups[-1][1].append(y)
+            else:
+                groups.append((net, [y]))
+
+        for index, (net, ys) in enumerate(groups):
+            track = tech.TRACKS.get(net)
             if net in tech.RAILS:
+                if (net, index) not in (("VEE", 0), ("VCC", len(groups) - 1)):
+                    raise RowError(f"{name}: {net} at y {ys[0]:.3f} in the column of {column[0]} does not face its rail")
                 rail = tech.RAILS[net][0]
                 edge = rail.y1 if net == "VEE" else rail.y0
+                y = ys[0]
                 cell.box("Metal1", x + HEAD_M1[0], min(y, edge), x + HEAD_M1[1], max(y, edge))
             elif net in trunks:
+                y = min(ys, key=lambda value: abs(value - trunks[net]))
                 cell.via("Metal1", centre, y, lower_pad=0)
                 terminals.append((net, centre, y))
+            elif track and track.layer == "Metal3":
+                y = min(ys, key=lambda value: abs(value - track.centre))
+                cell.via("Metal1", centre, y, lower_pad=0)
+                cell.vwire("Metal2", centre, y, track.centre)
+                cell.via("Metal2", centre, track.centre)
+                wires.append(_wire(net, centre, y, track.centre))
+            elif len(ys) > 1:
+                raise RowError(f"{name}: the joined heads of {net} have no trunk")
             else:
-                heads.setdefault(net, []).append((x, y))
+                heads.setdefault(net, []).append((x, ys[0]))
 
     # SERIES LINKS between neighbouring resistor heads at one height
     for net, ends in heads.items():
@@ -158,11 +277,12 @@ def build(name, row, devices, trunks, pins, bias_pins=(), ties=()):
             raise RowError(f"{name}: the heads of {net} are not in neighbouring columns")
         cell.box("Metal1", x0 + HEAD_M1[0], y - 0.15, x1 + HEAD_M1[1], y + 0.15)
 
-    # SUBSTRATE TIES under the VEE rail
+    # SUBSTRATE TIES under the VEE rail, beside a resistor or under a mirror's n-well tie
     if ties:
         tie = new_device(cell, "ptap1", w="0.78u", l="0.78u")
         for label in ties:
-            cell.place(tie, xs[label] - 0.14, tech.VEE_M1.y0 + 0.11)
+            x = taps[label] - TIE_SIZE / 2 if label in taps else xs[label] - 0.14
+            cell.place(tie, x, tech.VEE_M1.y0 + 0.11)
 
     # TRUNKS AND STUBS
     # A base on a Metal4 track cannot drop to it, as the Metal3 under it is the VCS track,
@@ -175,6 +295,7 @@ def build(name, row, devices, trunks, pins, bias_pins=(), ties=()):
         trunk = trunks[net]
         cell.vwire("Metal2", x, y, trunk)
         cell.via("Metal2", x, trunk)
+        wires.append(_wire(net, x, y, trunk))
         low, high = spans.get(net, (x, x))
         spans[net] = (min(low, x), max(high, x))
 
@@ -186,28 +307,33 @@ def build(name, row, devices, trunks, pins, bias_pins=(), ties=()):
         low, high = max(PIN_SPAN[0], y - PIN_HALF), min(PIN_SPAN[1], y + PIN_HALF)
         cell.pin(net, "Metal2", x - tech.WIRE / 2, low, x + tech.WIRE / 2, high, direction=direction)
         cell.via("Metal2", x, y)
+        wires.append((net, x - tech.WIRE / 2, low, x + tech.WIRE / 2, high))
         low, high = spans[net]
         spans[net] = (min(low, x), max(high, x))
 
+    _check_metal2(name, wires)
     return cell, xs, spans
 
 
 def draw_trunks(cell, trunks, spans):
+    """Metal3 trunks over their spans. Trunks whose spans overlap must lie far enough apart
+    for a via pad on one to clear the other, and trunks at one height must keep the Metal3 space."""
+    pad = tech.WIRE / 2
+    space = tech.MIN_SPACE["Metal3"]
+    apart = pad + TRUNK_WIDTH / 2 + space
+    nets = sorted(spans)
+    for index, net in enumerate(nets):
+        for other in nets[index + 1:]:
+            (low, high), (start, end) = spans[net], spans[other]
+            if abs(trunks[net] - trunks[other]) < apart - 1e-9 and max(start - high, low - end) < 2 * pad + space - 1e-9:
+                raise RowError(f"{cell.name}: the trunks of {net} and {other} meet")
     for net, (low, high) in spans.items():
         cell.hwire("Metal3", trunks[net], low, high, width=TRUNK_WIDTH)
 
 
-def track_spur(cell, net, x, trunks, spans):
-    """Via3 on the Metal3 trunk of `net` at x and a Metal4 spur from it onto the net's Metal4 track."""
-    track = tech.TRACKS.get(net)
-    if track is None or track.layer != "Metal4":
-        raise RowError(f"{cell.name}: {net} has no Metal4 track")
+def _check_level(cell, net, level):
+    """A via pad on the trunk at `level` against the Metal3 tracks and the rail stack pads."""
     half = tech.WIRE / 2
-    if not tech.on_grid(x) or x - half < -1e-9 or x + half > cell.width + 1e-9:
-        raise RowError(f"{cell.name}: the spur of {net} at x {x} is off the grid or leaves the cell")
-
-    # Metal3 pad of the via against the Metal3 tracks and the rail stack pads
-    level = trunks[net]
     keep_out = {other: (band.y0, band.y1) for other, band in tech.TRACKS.items() if band.layer == "Metal3"}
     for rail, (m1, _) in tech.RAILS.items():
         keep_out[f"{rail} stack"] = (m1.y0 + tech.STACK_MARGIN, m1.y1 - tech.STACK_MARGIN)
@@ -216,8 +342,41 @@ def track_spur(cell, net, x, trunks, spans):
         if gap < tech.MIN_SPACE["Metal3"] - 1e-9:
             raise RowError(f"{cell.name}: the via of {net} at y {level} is {gap:.3f} um from the {other} Metal3")
 
+
+def _check_x(cell, net, x):
+    half = tech.WIRE / 2
+    if not tech.on_grid(x) or x - half < -1e-9 or x + half > cell.width + 1e-9:
+        raise RowError(f"{cell.name}: the way of {net} to its track at x {x} is off the grid or leaves the cell")
+
+
+def track_spur(cell, net, x, trunks, spans):
+    """Via3 on the Metal3 trunk of `net` at x and a Metal4 spur from it onto the net's Metal4 track."""
+    track = tech.TRACKS.get(net)
+    if track is None or track.layer != "Metal4":
+        raise RowError(f"{cell.name}: {net} has no Metal4 track")
+    _check_x(cell, net, x)
+    level = trunks[net]
+    _check_level(cell, net, level)
+
     cell.via("Metal3", x, level)
     cell.vwire("Metal4", x, level, track.centre)
+    low, high = spans[net]
+    spans[net] = (min(low, x), max(high, x))
+
+
+def track_link(cell, net, x, trunks, spans):
+    """Via2 on the Metal3 trunk of `net` at x and a Metal2 link from it down or up to the
+    net's Metal3 track, with Via2 on the track. The Metal2 at x must be free between them."""
+    track = tech.TRACKS.get(net)
+    if track is None or track.layer != "Metal3":
+        raise RowError(f"{cell.name}: {net} has no Metal3 track")
+    _check_x(cell, net, x)
+    level = trunks[net]
+    _check_level(cell, net, level)
+
+    cell.via("Metal2", x, level)
+    cell.vwire("Metal2", x, level, track.centre)
+    cell.via("Metal2", x, track.centre)
     low, high = spans[net]
     spans[net] = (min(low, x), max(high, x))
 

@@ -26,7 +26,7 @@ Each gate switches 100 µA, set by VRE = 0.25 V on an rppd emitter resistor of 2
 | cell | function | signal pins | state |
 |---|---|---|---|
 | jt_tff_1 | LSG master-slave toggle flip-flop, toggles on the rising edge of CLK | CLK, CLKN (VTB levels); Q, QN (LCML) | layout, schematic, LEF, Liberty at tt, ss and ff, timed Verilog |
-| jt_ref_1 | reference generator | VBB, VCS (outputs) | planned |
+| jt_ref_1 | reference generator | VCS, VBB, VMB (outputs) | layout, schematic, LEF |
 | jt_vtb_1 | VEE-traced buffer, the clock driver; Y follows A | A, AN (LCML); Y, YN (VTB levels); VCS (bias) | layout, schematic, LEF, Liberty at tt, ss and ff, timed Verilog |
 | jt_or3_1 | LCML 3-input OR/NOR | A, B, C; Y, YN | planned |
 | jt_cml2cmos_1 | CML-to-CMOS converter, CML side | A, AN; P, N | planned |
@@ -39,6 +39,7 @@ Every CML cell is a LEF CLASS BLOCK 11.34 µm high and a multiple of 0.48 µm wi
 |---|---|---|---|
 | jt_tff_1 | 83.52 µm | 947.1 µm² | 5.8 µm |
 | jt_vtb_1 | 89.28 µm | 1012.4 µm² | 5.8 µm |
+| jt_ref_1 | 90.72 µm | 1028.8 µm² | 5.8 µm |
 
 The area is the one that `make` reports and that `signoff run` prints as jt_tff_1.area_um2.
 
