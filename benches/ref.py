@@ -1,3 +1,4 @@
+import math
 import re
 import sys
 from pathlib import Path
@@ -134,18 +135,30 @@ def ramp(corner, length):
 
 
 def settle(corner, level, length):
-    # The final value is the conducting point of the same circuit at the same corner, so a
-    # reference that never starts never reaches it.
+    """Seconds from the end of the ramp until VCS and VBB stay within 1 % of the conducting point.
+
+    A reference that never reaches that point has no settle time. It gets an infinite one, so
+    that the row fails without a time being reported.
+    """
     limits = startup.locked()
     low, high = startup.row_limits("ref_vcs", limits)
     target = startup.vcs_at(corner["temp"], limits)
-    bench.within((level["vcs_run"] - target) * 1e3, low, high, "the conducting VCS against the locked vcs in mV")
-    low, high = startup.row_limits("ref_vbb", limits)
-    bench.within((corner["vdd"] - level["vbb_run"]) * 1e3, low, high, "VCC minus the conducting VBB in mV")
+    vcs = (level["vcs_run"] - target) * 1e3
+    low_bb, high_bb = startup.row_limits("ref_vbb", limits)
+    vbb = (corner["vdd"] - level["vbb_run"]) * 1e3
+    if not (low <= vcs <= high and low_bb <= vbb <= high_bb):
+        print(f"ref: no conducting point at {corner['corner']} (VCS {vcs:+.1f} mV from the locked vcs, "
+              f"VCC - VBB {vbb:.1f} mV), so the {length:g} s ramp has no final value", file=sys.stderr)
+        return math.inf
 
     wave = ramp(corner, length)
     finals = {"vcs": level["vcs_run"], "vbb": level["vbb_run"]}
-    return bench.settle_time(wave["time"], {"vcs": wave["v(vcs)"], "vbb": wave["v(vbb)"]}, finals, length, TOLERANCE)
+    try:
+        return bench.settle_time(wave["time"], {"vcs": wave["v(vcs)"], "vbb": wave["v(vbb)"]}, finals, length,
+                                 TOLERANCE)
+    except bench.NeverSettled as error:
+        print(f"ref: the {length:g} s ramp did not settle: {error}", file=sys.stderr)
+        return math.inf
 
 
 # FIGURES

@@ -24,8 +24,9 @@ jt_cnt4_1          tiled 4-bit counter                 A, B, C (hits), P0 to P3,
 =================  ==================================  ====================================  ==========  ===================
 
 Every CML cell has the power pins VCC and VEE. jt_cml2cmos_out_1 has VDD and VSS only.
-jt_tff_1 and jt_vtb_1 are built so far, and jt_ref_1 has its layout but no bench yet. The
-supply levels and equation (2) are in ``doc/supply.rst``.
+jt_tff_1, jt_vtb_1 and jt_ref_1 are built so far. jt_vtb_1 still sets its own mirror
+current and takes VCS from a source in its benches. The supply levels and equation (2) are
+in ``doc/supply.rst``.
 
 jt_tff_1
 --------
@@ -120,8 +121,35 @@ and then trimmed in a schematic run with ten mirror units on VMB and the buffer'
 on one of them, which gave slopes of 0.989 to 1.006 and VOH - VCS of -14 to +11 mV over
 the corners and -40 to 125 C. The buffer itself moves onto VMB in the next step.
 
-No transistor has its collector on VCC. The largest Vce is that of Q11, about 1.33 V at
-2.1 V and -40 C on the schematic.
+No transistor has its collector on VCC. The largest Vce is that of Q11, 1.34 V at 2.1 V
+and -40 C in the extracted cell (``ref.vce_max_v``, 1.27 to 1.29 V at 125 C).
+
+The figures below were printed by ``signoff sim signoff/jatrace.toml ref --corner C`` on
+the extracted cell, with ten VTB mirror units on VMB. The load of ``ref_vcs_load`` is five
+extracted jt_vtb_1 on VCS and an npn13G2 on 2.5 kOhm standing in for the source of
+jt_or3_1, which draw the load current in the table (``ref.load_ua``). Slopes are in the
+paper's convention, and the ranges cover -40 and 125 C (VBB also 1.8 and 2.1 V).
+
+======  ========  =========  ===========  ===========  ========  ========  ========  =======
+Corner  VCS       VCS error  dVCS/dVEE    VCC - VBB    dVBB/dVEE Load      VCS load  Settle
+======  ========  =========  ===========  ===========  ========  ========  ========  =======
+tt      1.0364 V  -3.6 mV    0.983-0.991  143-154 mV   0.005-    0.9-3.0   -0.3 to   0-2.9
+                                                       0.009     uA        -1.1 mV   ns
+ss      0.9509 V  +0.9 mV    0.982-0.991  142-156 mV   0.005-    1.5-4.9   -0.6 to   0-5.8
+                                                       0.009     uA        -2.5 mV   ns
+ff      1.0923 V  -7.7 mV    0.982-0.991  144-155 mV   0.005-    0.6-1.8   -0.1 to   0-2.4
+                                                       0.009     uA        -0.5 mV   ns
+======  ========  =========  ===========  ===========  ========  ========  ========  =======
+
+The settle time is 1 to 6 ns on the 10 ns ramps and 0 on the 1 ms ramps, where the outputs
+are already within 1 % when VCC stops rising. The cell draws 443 to 920 uA, 709 uA (1.49 mW)
+at ff and 2.1 V. VMB sets 34 to 50 uA in each of ten mirror units at 1.8 V and 48 to 67 uA
+at 2.1 V over the corners and temperatures, within 2.5 % of the I2 that jt_vtb_1's own
+branch gives at the same point (``ref.mirror_ua`` against ``ref.vtb_i2_ua``).
+
+The ``ref_no_startup`` fault ties the start-up string to VEE at both ends. In schematic
+runs at tt, ss and ff the reference then stayed at VCS of about 1 mV and VBB at VCC on both
+ramps.
 
 The reference has a start-up path and must leave its zero-current state on every supply
 ramp from 10 ns to 1 ms. A reference that never starts sits with VCS near 0 V and VBB

@@ -214,6 +214,17 @@ Found while building
        temperature (``signoff sim ... --at vcs=...``) the slopes are 0.988 to 1.010. The
        R3 fault is therefore gated on ``vtb_voh`` for now.
      - ``vtb_tracking``, ``vtb_swing``, ``tff_swing``, ``tff_current``, pending
+   * - B7
+     - The first jt_ref_1 fed VCS from a resistor, which moved VCS by about 0.1 V/V. With a
+       PMOS mirror in its place the loop has a zero-current state, and a start-up transistor
+       that switched off near the operating point left a second stable state near VCS =
+       0.75 V at -40 C. The reference then started late on a 1 ms ramp with a jump, and
+       ngspice stopped there with a NaN in the npn13G2 self-heating.
+     - A start-up string of about 140 kOhm rhigh from the mirror gate to VEE, sized so that
+       the net current into VCS is positive from the dead state to the operating point at
+       1.8 V and -40 C. It costs about 0.008 of the VCS slope (0.982 at 125 C).
+     - ``ref_settle`` on 10 ns and 1 ms ramps, ``ref_vcs_supply``, the ``ref_no_startup``
+       fault
 
 Second review
 -------------

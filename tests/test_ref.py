@@ -109,3 +109,48 @@ def test_levels_match_the_stand_in(tmp_path, monkeypatch):
     assert bench.paper_slope(1.8, level["vcs_low"], 2.1, level["vcs_high"]) == pytest.approx(1.0, abs=1e-6)
     assert bench.paper_slope(1.8, level["vbb_low"], 2.1, level["vbb_high"]) == pytest.approx(0.0, abs=1e-4)
     assert 0.2 < level["vbb_run"] - level["vce"]["XQ1"] < level["vcs_run"]
+
+
+# SETTLING
+def settled_wave(length, vcs, vbb):
+    import numpy as np
+    time = np.array([0.0, length, length + 1e-6])
+    return {"time": time, "v(vcs)": np.full(3, vcs), "v(vbb)": np.full(3, vbb)}
+
+
+@pytest.mark.parametrize("error_mv, settles", [(24.9, True), (25.1, False), (-24.9, True), (-25.1, False)])
+def test_conducting_point_just_past_the_vcs_limit_has_no_settle_time(monkeypatch, error_mv, settles):
+    ref = ref_module()
+    corner = {"corner": "tt", "temp": 25.0, "vdd": 2.0}
+    level = {"vcs_run": 1.04 + error_mv / 1e3, "vbb_run": 1.85}
+    monkeypatch.setattr(ref, "ramp", lambda corner, length: settled_wave(length, level["vcs_run"], level["vbb_run"]))
+    time = ref.settle(corner, level, 10e-9)
+    assert time == 0.0 if settles else time == float("inf")
+
+
+@pytest.mark.parametrize("vbb, settles", [(1.8705, False), (1.8695, True), (1.8305, True), (1.8295, False)])
+def test_conducting_point_just_past_the_vbb_limits_has_no_settle_time(monkeypatch, vbb, settles):
+    ref = ref_module()
+    corner = {"corner": "tt", "temp": 25.0, "vdd": 2.0}
+    level = {"vcs_run": 1.04, "vbb_run": vbb}
+    monkeypatch.setattr(ref, "ramp", lambda corner, length: settled_wave(length, level["vcs_run"], level["vbb_run"]))
+    assert (ref.settle(corner, level, 10e-9) == 0.0) == settles
+
+
+def test_stuck_reference_has_no_settle_time(monkeypatch):
+    ref = ref_module()
+    corner = {"corner": "ss", "temp": 125.0, "vdd": 1.8}
+    level = {"vcs_run": 0.95, "vbb_run": 1.65}
+    monkeypatch.setattr(ref, "ramp", lambda corner, length: settled_wave(length, 0.0, 1.8))
+    assert ref.settle(corner, level, 1e-3) == float("inf")
+
+
+def test_garbled_waveform_is_an_error_not_a_slow_settle(monkeypatch):
+    import numpy as np
+    ref = ref_module()
+    corner = {"corner": "tt", "temp": 25.0, "vdd": 2.0}
+    level = {"vcs_run": 1.04, "vbb_run": 1.85}
+    broken = {"time": np.array([0.0, 1e-9]), "v(vcs)": np.array([1.04, np.nan]), "v(vbb)": np.array([1.85, 1.85])}
+    monkeypatch.setattr(ref, "ramp", lambda corner, length: broken)
+    with pytest.raises(BenchError):
+        ref.settle(corner, level, 10e-9)

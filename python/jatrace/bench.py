@@ -17,6 +17,10 @@ class BenchError(RuntimeError):
     """A run or a measure that gave no figure to trust."""
 
 
+class NeverSettled(BenchError):
+    """A trace that was still outside its band at the end of the run."""
+
+
 # NGSPICE RUNS
 LOG_ERRORS = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|singular matrix|"
                         r"no such vector|unable to open|could not find|is not a valid|undefined parameter|"
@@ -253,7 +257,7 @@ def settle_time(time, traces, finals, start, tolerance=0.01):
             continue
         index = outside[-1]
         if index == len(error) - 1:
-            raise BenchError(f"{name} ends at {values[-1]:.6g}, {abs(error[-1]) / abs(final):.2%} from its final "
+            raise NeverSettled(f"{name} ends at {values[-1]:.6g}, {abs(error[-1]) / abs(final):.2%} from its final "
                              f"{final:.6g}, so it never settled within {tolerance * 100:g} %")
 
         # The last outside sample and the inside one after it are joined by a line, which meets the band once.
