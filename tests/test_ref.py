@@ -67,7 +67,7 @@ def test_port_nodes_are_the_top_nets():
 
 # LEVELS AGAINST A HAND FIGURE
 # A stand-in reference of sources and resistors, with every counter load a fixed current, so
-# that each figure of the levels run is known by hand.
+# that each figure of the levels run is known in closed form.
 STAND_IN = """* stand-in reference and buffers
 .subckt jt_ref_1 VCS VBB VMB VCC VEE
 vs s VEE 1.04
