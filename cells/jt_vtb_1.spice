@@ -1,5 +1,5 @@
 * jt_vtb_1 VEE-traced buffer, the clock driver
-.subckt jt_vtb_1 A AN Y YN VCS VCC VEE
+.subckt jt_vtb_1 A AN Y YN VCS VMB VCC VEE
 
 * INPUT PAIR AND TAIL, A high steers I1 into the YN string
 XQ1 XN A T VEE npn13G2 Nx=1 le=0.9u we=0.07u
@@ -23,23 +23,9 @@ XR7D YN3 YN4 VEE rppd w=0.5u l=8u b=0 m=1
 XR7E YN4 YN VEE rppd w=0.5u l=2.1u b=0 m=1
 XC2 YN XN cap_cmim w=28u l=5u m=1
 
-* OFFSET, R5 carries I3 = (VCS - Vbe)/R8 below VCC
-XR5A VCC R51 VEE rppd w=0.5u l=8u b=0 m=1
-XR5B R51 REF VEE rppd w=0.5u l=8u b=0 m=1
-XQ4 REF REF D4 VEE npn13G2 Nx=1 le=0.9u we=0.07u
-XQ5 D4 VCS E5 VEE npn13G2 Nx=1 le=0.9u we=0.07u
-XR8A E5 R81 VEE rppd w=0.5u l=8u b=0 m=1
-XR8B R81 VEE VEE rppd w=0.5u l=6.15u b=0 m=1
-
-* SUPPLY-PROPORTIONAL CURRENT, set by R4 and mirrored twice into the strings
-XR4A REF R41 VEE rppd w=0.5u l=8u b=0 m=1
-XR4B R41 R42 VEE rppd w=0.5u l=8u b=0 m=1
-XR4C R42 R43 VEE rppd w=0.5u l=8u b=0 m=1
-XR4D R43 R44 VEE rppd w=0.5u l=8u b=0 m=1
-XR4E R44 R45 VEE rppd w=0.5u l=8u b=0 m=1
-XR4F R45 R46 VEE rppd w=0.5u l=8u b=0 m=1
-XR4G R46 D VEE rppd w=0.5u l=6.6u b=0 m=1
-XQ6 D D VEE VEE npn13G2 Nx=1 le=0.9u we=0.07u
-XQ7 Y D VEE VEE npn13G2 Nx=2 le=0.9u we=0.07u
-XQ8 YN D VEE VEE npn13G2 Nx=2 le=0.9u we=0.07u
+* MIRRORS, biased from VMB of jt_ref_1 over one 8 um rppd piece each
+XQ7 Y VMB E7 VEE npn13G2 Nx=2 le=0.9u we=0.07u
+XRE7 E7 VEE VEE rppd w=0.5u l=8u b=0 m=1
+XQ8 YN VMB E8 VEE npn13G2 Nx=2 le=0.9u we=0.07u
+XRE8 E8 VEE VEE rppd w=0.5u l=8u b=0 m=1
 .ends jt_vtb_1
