@@ -4,8 +4,10 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-SCHEMATIC = Path(__file__).resolve().parents[2] / "cells" / "jt_vtb_1.spice"
-CELL = "jt_vtb_1"
+CELLS = Path(__file__).resolve().parents[2] / "cells"
+BUFFER, REFERENCE = "jt_vtb_1", "jt_ref_1"
+SCHEMATIC = CELLS / f"{BUFFER}.spice"
+REFERENCE_SCHEMATIC = CELLS / f"{REFERENCE}.spice"
 
 # RPPD MODEL
 SHEET = {"typ": 260.0, "wcs": 286.0, "bcs": 234.0}   # ohm/sq by res corner
@@ -30,18 +32,16 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
 # STRINGS AND MIRROR
-# Each group is one series chain between two nets of the schematic.
+# Each group is one series chain between two nets of its schematic, or pieces in parallel.
 CHAINS = {
-    "R2": ("VCC", "X"),
-    "R3": ("X", "Y"),
-    "R6": ("VCC", "XN"),
-    "R7": ("XN", "YN"),
-    "R4": ("REF", "D"),
-    "R5": ("VCC", "REF"),
-    "R8": ("E5", "VEE"),
+    BUFFER: {"R2": ("VCC", "X"), "R3": ("X", "Y"), "R6": ("VCC", "XN"), "R7": ("XN", "YN"),
+             "RE7": ("E7", "VEE"), "RE8": ("E8", "VEE")},
+    REFERENCE: {"R4": ("REF", "VMB"), "R5": ("VCC", "REF"), "R8": ("E5", "VEE")},
 }
+PARALLEL = {BUFFER: {}, REFERENCE: {"RE6": ("E6", "VEE")}}
 DIODE, MIRRORS = "Q6", ("Q7", "Q8")
 MATCH = 1e-9                # relative difference allowed between the two strings
+GROUP = re.compile(r"(RE?\d+)[A-Z]*")
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.I)
@@ -67,8 +67,8 @@ class Equation12:
             *(f"{name} = {value:.1f} ohm" for name, value in r.items()),
             f"mirror ratio m = {self.ratio:g}",
             f"Vbe = {self.vbe:.4f} V, V0 = {self.offset:.4f} V, I_ref = {self.current * 1e6:.3f} uA, rd = {self.diode:.1f} ohm",
-            f"dVOH/dVEE = m (R2 + R3) / (R4 + R5 + rd) = {self.ratio:g} x {r['R2'] + r['R3']:.1f} / "
-            f"({r['R4'] + r['R5']:.1f} + {self.diode:.1f}) = {self.slope:.5f}",
+            f"dVOH/dVEE = m (R2 + R3) / (R4 + R5 + RE6 + rd) = {self.ratio:g} x {r['R2'] + r['R3']:.1f} / "
+            f"({r['R4'] + r['R5']:.1f} + {r['RE6']:.1f} + {self.diode:.1f}) = {self.slope:.5f}",
         ])
 
 
@@ -80,7 +80,7 @@ def number(text, where):
     return float(match[1]) * SUFFIXES.get((match[2] or "").lower(), 1.0)
 
 
-def instances(path):
+def instances(path, cell=BUFFER):
     """{name: (nets, model, {parameter: text})} of every subcircuit instance in the cell."""
     path = Path(path)
     try:
@@ -102,7 +102,7 @@ def instances(path):
     for line in lines:
         words = line.split()
         keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1] == CELL:
+        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
             inside = True
         elif keyword == ".ends" and inside:
             break
@@ -118,7 +118,7 @@ def instances(path):
                 raise SchematicError(f"{path}: {words[0]} has no nets or no model")
             found[words[0][1:].upper()] = (plain[1:-1], plain[-1].lower(), parameters)
     if not inside:
-        raise SchematicError(f"{path} has no subcircuit {CELL}")
+        raise SchematicError(f"{path} has no subcircuit {cell}")
     return found
 
 
@@ -161,29 +161,37 @@ def chain(group, members, start, stop):
     return order
 
 
-def resistances(found, temperature, sheet):
-    groups = {group: {} for group in CHAINS}
+def resistances(found, temperature, sheet, cell=BUFFER):
+    chains, parallel = CHAINS[cell], PARALLEL[cell]
+    groups = {group: {} for group in (*chains, *parallel)}
     for name, (nets, model, parameters) in found.items():
         if model != "rppd":
             continue
-        match = re.fullmatch(r"(R\d+)[A-Z]*", name)
+        match = GROUP.fullmatch(name)
         if match and match[1] in groups:
             if len(nets) < 2:
                 raise SchematicError(f"rppd {name} has fewer than two nets")
             groups[match[1]][name] = ((nets[0].upper(), nets[1].upper()), rppd(name, parameters, temperature, sheet))
 
     values = {}
-    for group, (start, stop) in CHAINS.items():
+    for group in groups:
         if not groups[group]:
             raise SchematicError(f"{group} is missing: no rppd named {group} or {group}A, {group}B and so on")
+    for group, (start, stop) in chains.items():
         values[group] = sum(groups[group][name][1] for name in chain(group, groups[group], start, stop))
+    for group, ends in parallel.items():
+        wrong = sorted(name for name, (nets, _) in groups[group].items() if set(nets) != set(ends))
+        if wrong:
+            raise SchematicError(f"{group}: {', '.join(wrong)} do not lie between {ends[0]} and {ends[1]}")
+        values[group] = 1 / sum(1 / value for _, value in groups[group].values())
     return values
 
 
 # MIRROR
-def mirror_ratio(found):
+def mirror_ratio(buffer, reference, r):
+    """Nx of a buffer mirror over Nx of the reference diode, which RE6 over RE7 must repeat."""
     sizes = {}
-    for name in (DIODE, *MIRRORS):
+    for name, found in ((DIODE, reference), *((mirror, buffer) for mirror in MIRRORS)):
         if name not in found or found[name][1] != "npn13g2":
             raise SchematicError(f"{name} is missing or is not an npn13G2")
         parameters = found[name][2]
@@ -195,7 +203,14 @@ def mirror_ratio(found):
             raise SchematicError(f"{name} has le and we {sizes[name][1:]} and {DIODE} {sizes[DIODE][1:]}, so Nx alone is not the ratio")
     if sizes[MIRRORS[0]] != sizes[MIRRORS[1]]:
         raise SchematicError(f"{MIRRORS[0]} and {MIRRORS[1]} differ, so the two strings get different currents")
-    return sizes[MIRRORS[0]][0] / sizes[DIODE][0]
+    if abs(r["RE7"] - r["RE8"]) > MATCH * r["RE7"]:
+        raise SchematicError(f"RE7 is {r['RE7']:.1f} ohm and RE8 {r['RE8']:.1f} ohm, so the two mirrors differ")
+    ratio = sizes[MIRRORS[0]][0] / sizes[DIODE][0]
+
+    # With RE6/RE7 equal to the emitter ratio, diode and mirror run at one current density.
+    if abs(r["RE6"] / r["RE7"] - ratio) > 1e-6 * ratio:
+        raise SchematicError(f"RE6/RE7 is {r['RE6'] / r['RE7']:.4f} and the emitter ratio {ratio:g}, so the mirror ratio is not set")
+    return ratio
 
 
 # EQUATION (12)
@@ -203,36 +218,45 @@ def vbe_at(temperature):
     return VBE + VBE_TC * (temperature - 25.0)
 
 
-def evaluate(schematic=SCHEMATIC, temperature=25.0, vcc=VCC, vcs=None, sheet=SHEET["typ"]):
-    found = instances(schematic)
-    r = resistances(found, temperature, sheet)
+def evaluate(schematic=SCHEMATIC, temperature=25.0, vcc=VCC, vcs=None, sheet=SHEET["typ"],
+             reference=REFERENCE_SCHEMATIC, degeneration=True):
+    """Our equation (12), R2, R3 and RE7 from the buffer and R4, R5 and RE6 from the reference.
+
+    degeneration=False leaves RE6 out, as the form of the first buffer did.
+    """
+    buffer, bias = instances(schematic, BUFFER), instances(reference, REFERENCE)
+    r = resistances(buffer, temperature, sheet, BUFFER) | resistances(bias, temperature, sheet, REFERENCE)
     for near, far in (("R2", "R6"), ("R3", "R7")):
         if abs(r[near] - r[far]) > MATCH * r[near]:
             raise SchematicError(f"{near} is {r[near]:.1f} ohm and {far} {r[far]:.1f} ohm, so the two strings differ")
-    ratio = mirror_ratio(found)
+    ratio = mirror_ratio(buffer, bias, r)
 
     # VCS traces VEE, so I3 and V0 do not move with VCC. Only Q6's Vbe does, through rd.
     vbe = vbe_at(temperature)
     vcs = vbe + VRE if vcs is None else vcs
     offset = r["R5"] * (vcs - vbe) / r["R8"]
-    current = (vcc - offset - vbe) / (r["R4"] + r["R5"])
+    current = (vcc - offset - vbe) / (r["R4"] + r["R5"] + r["RE6"])
     if vcs <= vbe or current <= 0:
         raise SchematicError(f"with VCS {vcs:.3f} V, Vbe {vbe:.3f} V and VCC {vcc:.3f} V the mirror carries no current")
     diode = BOLTZMANN * (temperature + 273.15) / CHARGE / current
-    slope = ratio * (r["R2"] + r["R3"]) / (r["R4"] + r["R5"] + diode)
-    return Equation12({group: r[group] for group in ("R2", "R3", "R4", "R5", "R8")}, ratio, vbe, offset, current, diode, slope)
+    emitter = r["RE6"] if degeneration else 0.0
+    slope = ratio * (r["R2"] + r["R3"]) / (r["R4"] + r["R5"] + emitter + diode)
+    kept = ("R2", "R3", "RE7", "R4", "R5", "R8", "RE6")
+    return Equation12({group: r[group] for group in kept}, ratio, vbe, offset, current, diode, slope)
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="dVOH/dVEE of jt_vtb_1 by our equation (12)")
     parser.add_argument("schematic", nargs="?", default=str(SCHEMATIC))
+    parser.add_argument("--reference", default=str(REFERENCE_SCHEMATIC))
     parser.add_argument("--temperature", type=float, default=25.0, help="C")
     parser.add_argument("--vcc", type=float, default=VCC, help="V, where rd is taken")
     parser.add_argument("--vcs", type=float, help="V, default Vbe + 0.25 V")
     parser.add_argument("--res", choices=sorted(SHEET), default="typ")
     options = parser.parse_args(arguments)
     try:
-        found = evaluate(options.schematic, options.temperature, options.vcc, options.vcs, SHEET[options.res])
+        found = evaluate(options.schematic, options.temperature, options.vcc, options.vcs, SHEET[options.res],
+                         options.reference)
     except SchematicError as error:
         print(f"equation (12): {error}", file=sys.stderr)
         return 1
