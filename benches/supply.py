@@ -5,21 +5,24 @@ from pathlib import Path
 from jatrace import bench
 from jatrace.headroom import margin, settled, stack, worst
 
-DECK = """* jt_tff_1 with a static clock at the corner's vcs levels
+DECK = """* jt_tff_1 with a static clock at the VCS levels of jt_ref_1
 .include "{header}"
 .include "{netlist}"
 
 * SUPPLY
 vcc vcc 0 {{vdd}}
 
+* CLOCK LEVELS from the VCS of jt_ref_1, VOH on VCS and a 0.23 V swing
+xref vcs vbb vmb vcc 0 jt_ref_1
+
 * CLOCK HIGH: master holds, slave transparent
-vclk_high clk_high 0 {{vcs}}
-vclkn_high clkn_high 0 {{vcs - 0.23}}
+bclk_high clk_high 0 v=v(vcs)
+bclkn_high clkn_high 0 v=v(vcs)-0.23
 xhigh clk_high clkn_high q_high qn_high vcc 0 jt_tff_1
 
 * CLOCK LOW: master transparent, slave holds
-vclk_low clk_low 0 {{vcs - 0.23}}
-vclkn_low clkn_low 0 {{vcs}}
+bclk_low clk_low 0 v=v(vcs)-0.23
+bclkn_low clkn_low 0 v=v(vcs)
 xlow clk_low clkn_low q_low qn_low vcc 0 jt_tff_1
 
 * PRESET STATE

@@ -20,6 +20,7 @@ SETTLE_CHECK = 3e-9         # static levels are compared this long before the en
 SETTLED_VOLTS = 1e-3
 SETTLED_SHARE = 0.005
 SEARCH = (2e9, 14e9)        # toggle search range, within the drive's triangle limit of 1 / (2 EDGE)
+MIRRORS = 10                # VTB mirror transistors on VMB in the counter, two of them the clock buffer's
 
 
 # CORNER
@@ -29,17 +30,21 @@ def environment():
 
 def deck(corner, title, sources, control):
     # The clock comes through jt_vtb_1 on a supply of its own, so i(vcc) is the flip-flop's alone.
-    # Its VCS is a source at the corner's vcs until the reference cell exists. The 1 TOhm shunt
-    # gives the floating pieces that Magic extracts beside resistor heads a DC path.
+    # Its VCS and VMB come from jt_ref_1 on the clock's supply, with the other eight mirror
+    # transistors of the counter on VMB. The 1 TOhm shunt gives the floating pieces that Magic
+    # extracts beside resistor heads a DC path.
     return "\n".join([
         f"* jt_tff_1 {title} at {corner['corner']}",
         f".include \"{corner['header']}\"",
         f".include \"{corner['netlist']}\"",
         "xdut clk clkn q qn vcc 0 jt_tff_1",
-        "xclock a an clk clkn vcs vccclock 0 jt_vtb_1",
+        "xclock a an clk clkn vcs vmb vccclock 0 jt_vtb_1",
+        "xref vcs vbb vmb vccclock 0 jt_ref_1",
+        f"xmirrors mirror_y vmb mirror_e 0 npn13G2 Nx=2 le=0.9u we=0.07u m={MIRRORS - 2}",
+        f"xmirrors_re mirror_e 0 0 rppd w=0.5u l=8u b=0 m={MIRRORS - 2}",
+        "vmirror_y mirror_y 0 {vcs}",
         "vcc vcc 0 {vdd}",
         "vccclock vccclock 0 {vdd}",
-        "vvcs vcs 0 {vcs}",
         ".option rshunt=1e12",
         *sources,
         f"cq q 0 {LOAD:g}",

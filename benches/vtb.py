@@ -15,6 +15,8 @@ RATE = 4e9
 BURSTS = (7, 8)             # rising input edges after the idle gap
 IDLE = 3e-9
 TAIL = 0.5e-9
+MIRRORS = 10                # VTB mirror transistors on VMB in the counter, two of them the buffer's own
+RAIL_STEP = 2e-3            # local VEE lift and VCC sag of the slice against the reference
 
 
 # CORNER
@@ -27,19 +29,26 @@ def environment():
     return corner
 
 
-def deck(corner, title, sources, control):
+def deck(corner, title, sources, control, slice_vee="0", slice_vcc="vcc"):
     # The buffer is fed through vmeter, so that its current is read apart from the flip-flop's.
+    # VCS and VMB come from jt_ref_1, with the other eight mirror transistors of the counter
+    # (Nx = 2 over one 8 um rppd piece) on VMB.
+    extra = MIRRORS - 2
     return "\n".join([
         f"* jt_vtb_1 {title} at {corner['corner']}",
         f".include \"{corner['header']}\"",
         f".include \"{corner['netlist']}\"",
-        "xdut a an y yn vcs vcc_dut 0 jt_vtb_1",
-        "xtff y yn q qn vcc 0 jt_tff_1",
+        f"xdut a an y yn vcs vmb vcc_dut {slice_vee} jt_vtb_1",
+        f"xtff y yn q qn vcc_tff {slice_vee} jt_tff_1",
+        f"vtffmeter {slice_vcc} vcc_tff 0",
+        "xref vcs vbb vmb vcc 0 jt_ref_1",
+        f"xmirrors mirror_y vmb mirror_e 0 npn13G2 Nx=2 le=0.9u we=0.07u m={extra}",
+        f"xmirrors_re mirror_e 0 0 rppd w=0.5u l=8u b=0 m={extra}",
+        "vmirror_y mirror_y 0 {vcs}",
         "vcc vcc 0 {vdd}",
-        "vmeter vcc vcc_dut 0",
-        "vvcs vcs 0 {vcs}",
-        f"cq q 0 {LOAD:g}",
-        f"cqn qn 0 {LOAD:g}",
+        f"vmeter {slice_vcc} vcc_dut 0",
+        f"cq q {slice_vee} {LOAD:g}",
+        f"cqn qn {slice_vee} {LOAD:g}",
         *sources,
         # At 125 C the first Newton step meets a NaN in the npn13G2 self-heating and leaves an
         # rppd chain node singular before gmin stepping recovers. A 1 TOhm shunt on every node
@@ -84,6 +93,37 @@ def levels(corner, a_high):
     return values
 
 
+# RAIL SENSITIVITY
+def rails(corner):
+    """Change of I2, of VOH over the local VEE and of the flip-flop's current, per mV of slice rail shift.
+
+    The slice (buffer and flip-flop) has its own VEE and VCC. Each is swept by RAIL_STEP against
+    the reference's rails, with A high, so the Y string carries I2 alone.
+    """
+    found = {}
+    for rail, sources, vee, vcc in (
+            ("vee_lift", ["vlift slice_vee 0 0", "vsag vcc slice_vcc 0"], "slice_vee", "slice_vcc"),
+            ("vcc_sag", ["vsag vcc slice_vcc 0", "vlift slice_vee 0 0"], "slice_vee", "slice_vcc")):
+        swept = "vlift" if rail == "vee_lift" else "vsag"
+        control = ["save all @q.xdut.xq7.qnpn13g2[ic]", f"dc {swept} 0 {RAIL_STEP:g} {RAIL_STEP / 2:g}"]
+        names = []
+        for label, step in (("before", 0.0), ("after", RAIL_STEP)):
+            for name, expression in (("i2", "@q.xdut.xq7.qnpn13g2[ic]"), ("y", "v(y)"), ("vee", "v(slice_vee)"),
+                                     ("tff", "i(vtffmeter)")):
+                control.append(f"meas dc {name}_{label} find {expression} at={step:g}")
+                names.append(f"{name}_{label}")
+        inputs = ["va vcc a 0", f"van vcc an {LCML_SWING:g}"]
+        text = bench.run(Path(corner["dir"], rail), deck(corner, rail, sources + inputs, control, vee, vcc))
+        values = bench.measures(text, names)
+        millivolts = RAIL_STEP * 1e3
+        found[rail] = {
+            "i2_pct_per_mv": (values["i2_after"] / values["i2_before"] - 1) * 100 / millivolts,
+            "voh_mv_per_mv": ((values["y_after"] - values["vee_after"]) - (values["y_before"] - values["vee_before"])) * 1e3 / millivolts,
+            "clock_pct_per_mv": (values["tff_after"] / values["tff_before"] - 1) * 100 / millivolts,
+        }
+    return found
+
+
 # EDGES
 def transient(corner, name, points):
     vdd = corner["vdd"]
@@ -125,8 +165,9 @@ def main():
                                     sheet=equation12.SHEET[corner["res"]]).slope
 
     calls = [lambda: levels(corner, True), lambda: levels(corner, False), lambda: delays(corner)]
+    calls += [lambda: rails(corner)]
     calls += [lambda count=count: amplitude(corner, count) for count in BURSTS]
-    high, low, edge_delays, *amplitudes = bench.parallel(calls)
+    high, low, edge_delays, shifts, *amplitudes = bench.parallel(calls)
 
     # Y is high with A high, and YN with A low
     for node, up, down in (("y", high, low), ("yn", low, high)):
@@ -142,6 +183,9 @@ def main():
     for state in (high, low):
         print(f"current_ua = {state['supply_run'] * 1e6:.2f}")
     print(f"eq12_slope = {predicted:.5f}")
+    for rail, figures in shifts.items():
+        for name, value in figures.items():
+            print(f"{rail}_{name} = {value:.4f}")
     return 0
 
 

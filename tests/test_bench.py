@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -541,3 +542,36 @@ def test_environment_missing_or_garbled_fails(monkeypatch, vdd):
         monkeypatch.setenv("SIGNOFF_VDD", vdd)
     with pytest.raises(BenchError):
         bench.environment("tff", ("DIR", "VDD"))
+
+
+# RAIL SENSITIVITY OF THE SLICE
+def test_rail_sensitivity_against_a_closed_form(tmp_path):
+    """The buffer and flip-flop schematics on the reference schematic, at tt and 25 C.
+
+    A millivolt of local VEE lift takes 1 mV off the mirror's RE7 + Vt/I2, so I2 falls by
+    1 / (I2 RE7 + Vt) per millivolt. VOH over the local VEE then rises by (R2 + R3) dI2 - 1 mV,
+    and the flip-flop's VRE of 0.25 V with it. A millivolt of local VCC sag lowers VOH by 1 mV
+    and leaves I2 alone, because VMB is set against the reference's rails.
+    """
+    models = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "models")
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join([*(f".lib {models / name} {section}" for name, section in (
+        ("cornerHBT.lib", "hbt_typ"), ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"),
+        ("cornerMOSlv.lib", "mos_tt"))), ".temp 25", ".param vdd=2.0", ".param vcs=1.04", ""]))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((ROOT / "cells" / f"{name}.spice").read_text() for name in ("jt_vtb_1", "jt_ref_1", "jt_tff_1")))
+    corner = {"dir": str(tmp_path / "run"), "header": str(header), "netlist": str(netlist), "corner": "tt",
+              "vdd": 2.0, "vcs": 1.04}
+    found = vtb_module().rails(corner)
+
+    i2, re7, vt = 52e-6, 4202.5, 0.0257
+    strings = 19095.9                           # R2 + R3 at 25 C
+    di2 = -1e-3 / (re7 + vt / i2)
+    lift = {"i2_pct_per_mv": di2 / i2 * 100, "voh_mv_per_mv": (-strings * di2 - 1e-3) * 1e3}
+    lift["clock_pct_per_mv"] = lift["voh_mv_per_mv"] / 250 * 100
+    sag = {"voh_mv_per_mv": -1.0, "clock_pct_per_mv": -1 / 250 * 100}
+    for name, value in lift.items():
+        assert found["vee_lift"][name] == pytest.approx(value, rel=0.15)
+    for name, value in sag.items():
+        assert found["vcc_sag"][name] == pytest.approx(value, rel=0.15)
+    assert abs(found["vcc_sag"]["i2_pct_per_mv"]) < 0.01
