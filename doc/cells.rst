@@ -15,7 +15,7 @@ Cell               Function                            Signal pins              
 jt_ref_1           reference generator                                                       VBB, VCS,   CML block
                                                                                              VMB
                                                                                              (outputs)
-jt_vtb_1           VEE-traced buffer, clock driver     A, AN (LCML in), Y, YN (VTB levels)   VCS         CML block
+jt_vtb_1           VEE-traced buffer, clock driver     A, AN (LCML in), Y, YN (VTB levels)   VCS, VMB    CML block
 jt_tff_1           LSG master-slave toggle flip-flop   CLK, CLKN (VTB levels), Q, QN (LCML)              CML block
 jt_or3_1           LCML 3-input OR/NOR                 A, B, C (single-ended), Y, YN         VBB, VCS    CML block
 jt_cml2cmos_1      CML-to-CMOS converter, CML side     A, AN (LCML), P, N (currents)         VCS         CML block
@@ -24,8 +24,8 @@ jt_cnt4_1          tiled 4-bit counter                 A, B, C (hits), P0 to P3,
 =================  ==================================  ====================================  ==========  ===================
 
 Every CML cell has the power pins VCC and VEE. jt_cml2cmos_out_1 has VDD and VSS only.
-jt_tff_1, jt_vtb_1 and jt_ref_1 are built so far. jt_vtb_1 still sets its own mirror
-current and takes VCS from a source in its benches. The supply levels and equation (2) are
+jt_tff_1, jt_vtb_1 and jt_ref_1 are built so far. jt_vtb_1 takes its mirror bias from VMB,
+and its benches still take VCS from a source. The supply levels and equation (2) are
 in ``doc/supply.rst``.
 
 jt_tff_1
@@ -119,7 +119,7 @@ runs at four times one mirror's current. Our equation (12) becomes
 m (R2 + R3) = R4 + R5 + RE6 + rd, with R2 and R3 from jt_vtb_1. R4 and R5 were set by it
 and then trimmed in a schematic run with ten mirror units on VMB and the buffer's string
 on one of them, which gave slopes of 0.989 to 1.006 and VOH - VCS of -14 to +11 mV over
-the corners and -40 to 125 C. The buffer itself moves onto VMB in the next step.
+the corners and -40 to 125 C.
 
 No transistor has its collector on VCC. The largest Vce is that of Q11, 1.34 V at 2.1 V
 and -40 C in the extracted cell (``ref.vce_max_v``, 1.27 to 1.29 V at 125 C).
@@ -194,27 +194,29 @@ output (Y, YN). A high steers I1 into the YN string, so Y follows A. Each string
 carries I2, which sets VOH = VCC - (R2 + R3) I2.
 
 A plain current source under the output would have its base near VCC and its collector
-near VCS, deep in saturation, so I2 is mirrored. The reference current flows from VCC
-through R5 and R4 into the diode Q6, and Q7 and Q8 (two emitters each) mirror it twice
-into the strings. Q5 and R8 draw I3 = (VCS - Vbe)/R8 through R5, which puts V0 = R5 I3
-between VCC and the top of R4, so the high level is VOH = V0 + Vbe, close to VCS. R5 is
-12 % larger than R8, which puts VOH on VCS at tt. With 2 (R2 + R3) = R4 + R5 + rd the high
-level no longer depends on VCC. rd is the small-signal resistance of Q6, about 2.6 % of R4 + R5, which is
-why R4 is cut short. The derivation and the script that computes our equation (12) from
-the schematic are in ``doc/supply.rst``. The diode Q4 sits in the collector of Q5 to keep
-its Vce under 1 V at 2.1 V, and no transistor has its collector on VCC.
+near VCS, deep in saturation, so I2 is mirrored. The reference branch is in jt_ref_1
+(R5, R4 and the diode Q6 over RE6), and Q7 and Q8 (two emitters each) take their bases
+from VMB, each over one 8 um rppd piece (RE7, RE8) to VEE. The branch puts the high level
+close to VCS and makes it independent of VCC, as set out in the jt_ref_1 section and in
+``doc/supply.rst``. No transistor has its collector on VCC.
 
-The string is a high-impedance source, so each output has a 210 fF cap_cmim (28 um by
-5 um) across R3, with its bottom plate (Metal5) on the string node X and its top plate
-(TopMetal1) on the output. The plates sit between the Metal5 rails, 0.57 um clear of
-them, because their fringe to the rails loads X. The top plate is strapped in TopMetal1 to
-a Metal5 island beside the plate, which drops to the output's trunk. I1 is about 215 uA
+The string is a high-impedance source, so each output has a 210 fF cap_cmim across R3,
+with its bottom plate (Metal5) on the string node X and its top plate (TopMetal1) on the
+output. The MIM is 24.735 um wide and 5.66 um tall, the same 140 um2 as the earlier
+28 um by 5 um. The plates sit over the transistors between the Metal5 rails, 0.24 um from
+them, which is the Metal5 space of two wide lines (Mn.e). They used to keep 0.57 um clear
+to limit their fringe to the rails on X, but the taller and narrower plates are what fit
+the cell into its 662 um2 budget. The top plate is strapped in TopMetal1 to a Metal5
+island beside the plate, which drops to the output's trunk. I1 is about 215 uA
 (R1 = R2 = 1 kOhm) rather than 100 uA, because X must settle within a quarter period at
 4 GHz. With about 170 uA the extracted cell gave only 99 to 125 mV of differential clock
 amplitude into an extracted jt_tff_1 at the first edge after idle.
 
-The cell draws 335 to 438 uA from VCC, is 89.28 um wide (1012.4 um2), and has eight
-npn13G2 and 24 rppd pieces, the long resistors being strings of 8 um pieces.
+The cell draws 335 to 438 uA from VCC, is 57.6 um wide (653.2 um2), and has five
+npn13G2 and 15 rppd pieces, the long resistors being strings of 8 um pieces. The row is
+RE7, Q7, the R3 string with R2, Q2, Q3, Q1, R6 with the R7 string, Q8, RE8 and R1. The
+bases of Q7 and Q8 share one VMB trunk, which reaches the Metal4 track through a spur
+right of the YN island.
 
 jt_or3_1
 --------

@@ -147,7 +147,7 @@ def test_missing_file_fails(tmp_path):
 
 # COMMAND
 def test_command_prints_the_slope(capsys):
-    assert equation12.main(["--temperature", "27", "--vcs", "1.04"]) == 0
+    assert equation12.main([str(SCHEMATIC), "--temperature", "27", "--vcs", "1.04"]) == 0
     assert f"= {SLOPE:.5f}" in capsys.readouterr().out
 
 
@@ -156,8 +156,8 @@ def test_command_fails_on_a_missing_resistor(capsys):
     assert "R3" in capsys.readouterr().err
 
 
-def test_the_cell_schematic_reads():
+# R4, R5 and R8 moved into jt_ref_1 with the mirror branch, so the buffer alone must be refused.
+def test_the_cell_schematic_without_its_branch_fails():
     live = Path(__file__).resolve().parents[1] / "cells" / "jt_vtb_1.spice"
-    found = equation12.evaluate(live, temperature=27.0, vcc=1.95, vcs=1.04)
-    assert found.ratio == 2
-    assert 0.97 < found.slope < 1.03
+    with pytest.raises(SchematicError, match="R4 is missing"):
+        equation12.evaluate(live, temperature=27.0, vcc=1.95, vcs=1.04)

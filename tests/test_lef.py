@@ -155,7 +155,7 @@ def test_buffer_covers_all_its_metal_up_to_top_metal():
         drawn = db.Region(cell.top.begin_shapes_rec(cell.index(layer)))
         assert (covered.get(layer, db.Region()) ^ drawn).is_empty(), layer
     assert not covered["TopMetal1"].is_empty()
-    assert "PIN VCS" in text
+    assert "PIN VCS" in text and "PIN VMB" in text
 
 
 def framed(bias_pins):

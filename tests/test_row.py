@@ -1,7 +1,9 @@
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
-from jatrace import mos, row, tech
+from jatrace import equation12, mos, row, tech
 from jatrace.cells import jt_vtb_1
 from jatrace.layout import Cell
 from jatrace.row import Npn, Resistor, RowError
@@ -39,11 +41,26 @@ def test_series_heads_at_two_heights_fail():
         row.build("probe", ["R1", "R2"], devices, {"X": 5.0, "Y": 6.0}, {})
 
 
-def test_cap_plate_must_stay_between_the_metal5_rails():
+def probe_cap(y, l="5u"):
     cell = Cell("probe", 40.32)
     spans = {"X": (0.0, 30.0), "Y": (0.0, 30.0)}
+    row.speedup_cap(cell, 3.0, y, "20u", l, "X", "Y", 10.0, -1, {"X": 6.0, "Y": 5.4}, spans)
+
+
+def test_cap_plate_must_stay_between_the_metal5_rails():
     with pytest.raises(RowError):
-        row.speedup_cap(cell, 3.0, 2.0, "20u", "5u", "X", "Y", 10.0, -1, {"X": 6.0, "Y": 5.4}, spans)
+        probe_cap(2.0)
+
+
+# The plate keeps the wide-line space Mn.e (0.24 um) from both Metal5 rails.
+@pytest.mark.parametrize("y,l,fails", [(2.84, "5u", False), (2.835, "5u", True),
+                                       (2.84, "5.66u", False), (2.84, "5.665u", True)])
+def test_cap_plate_keeps_the_wide_space_from_the_rails(y, l, fails):
+    if fails:
+        with pytest.raises(RowError):
+            probe_cap(y, l)
+    else:
+        probe_cap(y, l)
 
 
 def test_cap_top_trunk_must_meet_the_top_metal():
@@ -53,10 +70,83 @@ def test_cap_top_trunk_must_meet_the_top_metal():
         row.speedup_cap(cell, 3.0, 3.17, "20u", "5u", "X", "Y", 10.0, -1, {"X": 6.0, "Y": 3.0}, spans)
 
 
-def test_buffer_caps_fit_the_cell():
-    cell, report = jt_vtb_1.build()
-    assert report["width_um"] == pytest.approx(89.28)
-    assert cell.width == report["width_um"]
+# BUFFER
+BUFFER_BUDGET = 121 * tech.WIDTH_GRID       # 58.08 um, 662 um2
+
+
+@pytest.fixture(scope="module")
+def buffer():
+    return jt_vtb_1.build()
+
+
+def layer_region(cell, name):
+    return db.Region(cell.top.begin_shapes_rec(cell.index(name))).merged()
+
+
+def test_buffer_width_within_its_budget(buffer):
+    cell, report = buffer
+    assert report["width_um"] == cell.width == pytest.approx(57.6)
+    assert tech.on_grid(cell.width, tech.WIDTH_GRID)
+    assert cell.width <= BUFFER_BUDGET + 1e-9
+    assert report["area_um2"] == pytest.approx(cell.width * tech.PITCH, abs=1e-3)
+
+
+def test_buffer_vmb_is_an_input_on_metal4(buffer):
+    cell, _ = buffer
+    assert {net: cell.pins[net]["direction"] for net in ("VCS", "VMB")} == {"VCS": "INPUT", "VMB": "INPUT"}
+    assert "VBB" not in cell.pins
+    (layer, x0, y0, x1, y1), = cell.pins["VMB"]["shapes"]
+    assert (layer, x0, x1) == ("Metal4", 0, cell.width)
+    assert (y0, y1) == pytest.approx((tech.VMB_TRACK.y0, tech.VMB_TRACK.y1))
+
+
+def test_buffer_vmb_trunk_reaches_the_track(buffer):
+    cell, _ = buffer
+    track = tech.VMB_TRACK
+    spur = layer_region(cell, "Metal4").interacting(um((0, track.y0, cell.width, track.y1)))
+    trunk = jt_vtb_1.TRUNKS["VMB"]
+    assert not (spur & um((jt_vtb_1.VMB_SPUR_X - 0.1, trunk - 0.1, jt_vtb_1.VMB_SPUR_X + 0.1, trunk + 0.1))).is_empty()
+
+
+def test_buffer_devices():
+    assert set(jt_vtb_1.TRANSISTORS) == {"Q1", "Q2", "Q3", "Q7", "Q8"}
+    assert jt_vtb_1.TRANSISTORS["Q7"] == Npn("Y", "VMB", "E7", nx=2)
+    assert jt_vtb_1.TRANSISTORS["Q8"] == Npn("YN", "VMB", "E8", nx=2)
+    for net, label in (("E7", "RE7"), ("E8", "RE8")):
+        piece = jt_vtb_1.RESISTORS[label]
+        assert (piece.kind, piece.low, piece.high, piece.length) == ("rppd", "VEE", net, "8u")
+
+
+def test_buffer_layout_matches_its_schematic():
+    found = equation12.instances(Path(__file__).resolve().parents[1] / "cells" / "jt_vtb_1.spice")
+    drawn = {label: device.length for label, device in jt_vtb_1.RESISTORS.items()}
+    assert {name: parameters["l"] for name, (_, model, parameters) in found.items() if model == "rppd"} == drawn
+    caps = [(parameters["w"], parameters["l"]) for _, model, parameters in found.values() if model == "cap_cmim"]
+    assert caps == [(jt_vtb_1.CAP_W, jt_vtb_1.CAP_L)] * 2
+    npns = {name: int(parameters["nx"]) for name, (_, model, parameters) in found.items() if model == "npn13g2"}
+    assert npns == {label: device.nx for label, device in jt_vtb_1.TRANSISTORS.items()}
+
+
+def test_buffer_caps_between_the_rails(buffer):
+    cell, _ = buffer
+    mims = list(layer_region(cell, "MIM").each())
+    assert len(mims) == 2
+    plates = layer_region(cell, "Metal5").interacting(layer_region(cell, "MIM"))
+    assert plates.count() == 2
+    boxes = sorted((box.left * tech.DBU, box.bottom * tech.DBU, box.right * tech.DBU, box.top * tech.DBU)
+                   for box in (plate.bbox() for plate in plates.each()))
+    for _, bottom, _, top in boxes:
+        assert bottom - tech.VEE_M5.y1 == pytest.approx(tech.WIDE_SPACE)
+        assert tech.VCC_M5.y0 - top == pytest.approx(tech.WIDE_SPACE)
+    assert boxes[1][0] - boxes[0][2] >= tech.WIDE_SPACE - 1e-9
+    top_metal = layer_region(cell, "TopMetal1").bbox()
+    assert top_metal.left * tech.DBU >= 0.82 and cell.width - top_metal.right * tech.DBU >= 0.82
+
+
+def test_buffer_cap_area_is_kept():
+    width, length = (float(value[:-1]) for value in (jt_vtb_1.CAP_W, jt_vtb_1.CAP_L))
+    assert tech.on_grid(width) and tech.on_grid(length)
+    assert abs(width * length - 28 * 5) <= length * tech.COLUMN_GRID
 
 
 # VMB SPUR

@@ -407,7 +407,11 @@ def speedup_cap(cell, x, y, w, l, bottom, top, bottom_x, island_side, trunks, sp
     width, length = float(w[:-1]), float(l[:-1])
     cell.place(new_device(cell, "cmim", w=w, l=l), x, y)
     plate = (x - MIM_PLATE, y - MIM_PLATE, x + width + MIM_PLATE, y + length + MIM_PLATE)
-    if plate[1] < tech.VEE_M5.y1 + tech.MIN_SPACE["Metal5"] or plate[3] > tech.VCC_M5.y0 - tech.MIN_SPACE["Metal5"]:
+
+    # A plate beside a rail is two wide lines, held to Mn.e here because the kit's KLayout
+    # deck flags Mn.e only where one of the two lines is narrow.
+    space = tech.WIDE_SPACE - 1e-9
+    if plate[1] < tech.VEE_M5.y1 + space or plate[3] > tech.VCC_M5.y0 - space:
         raise RowError(f"{cell.name}: the MIM plate at y {plate[1]:.3f} to {plate[3]:.3f} leaves the space between the Metal5 rails")
 
     # bottom plate down to its trunk

@@ -70,6 +70,7 @@ VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
 # WIDTHS AND SPACINGS (kit rules M1.a/b, Mn.a/b, V1.a/b, V1.c/c1, Vn.c/c1)
 MIN_WIDTH = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal5": 0.2}
 MIN_SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21}
+WIDE_SPACE = 0.24            # Mn.e, lines wider than 0.39 um side by side over 1 um
 VIA_SIZE = 0.19
 VIA_SPACE = 0.22
 VIA_ENCLOSURE_END = 0.05

@@ -6,8 +6,7 @@ from ..row import Npn, Resistor
 # TRANSISTORS
 TRANSISTORS = {
     "Q1": Npn("XN", "A", "T"), "Q2": Npn("X", "AN", "T"), "Q3": Npn("T", "VCS", "E1"),
-    "Q4": Npn("REF", "REF", "D4"), "Q5": Npn("D4", "VCS", "E5"), "Q6": Npn("D", "D", "VEE"),
-    "Q7": Npn("Y", "D", "VEE", nx=2), "Q8": Npn("YN", "D", "VEE", nx=2)}
+    "Q7": Npn("Y", "VMB", "E7", nx=2), "Q8": Npn("YN", "VMB", "E8", nx=2)}
 
 # RESISTORS  (kind, low end, high end, length, origin y); series pieces meet at a head.
 # 8 um pieces fill the height between the rails, so the long resistors are strings of them.
@@ -22,29 +21,28 @@ RESISTORS = {
     "R7A": Resistor("rppd", "XN", "YN1", "8u", LONG), "R7B": Resistor("rppd", "YN2", "YN1", "8u", LONG),
     "R7C": Resistor("rppd", "YN2", "YN3", "8u", LONG), "R7D": Resistor("rppd", "YN4", "YN3", "8u", LONG),
     "R7E": Resistor("rppd", "YN4", "YN", "2.1u", LONG),
-    "R5A": Resistor("rppd", "R51", "VCC", "8u", LONG), "R5B": Resistor("rppd", "R51", "REF", "8u", LONG),
-    "R8A": Resistor("rppd", "E5", "R81", "8u", LONG), "R8B": Resistor("rppd", "VEE", "R81", "6.15u", 3.5),
-    "R4A": Resistor("rppd", "R41", "REF", "8u", LONG), "R4B": Resistor("rppd", "R41", "R42", "8u", LONG),
-    "R4C": Resistor("rppd", "R43", "R42", "8u", LONG), "R4D": Resistor("rppd", "R43", "R44", "8u", LONG),
-    "R4E": Resistor("rppd", "R45", "R44", "8u", LONG), "R4F": Resistor("rppd", "R45", "R46", "8u", LONG),
-    "R4G": Resistor("rppd", "D", "R46", "6.6u", 3.05)}
+    "RE7": Resistor("rppd", "VEE", "E7", "8u", LONG), "RE8": Resistor("rppd", "VEE", "E8", "8u", LONG)}
 
 # Each output string sits between its mirror transistor and the input pair, so X, XN, Y and
-# YN stay short. The bias part (R4, R5, Q4, Q5, R8, R1) carries only DC.
-ROW = ["Q7", "R3E", "R3D", "R3C", "R3B", "R3A", "R2", "Q2", "Q3", "Q1",
-       "R6", "R7A", "R7B", "R7C", "R7D", "R7E", "Q8", "Q6",
-       "R4G", "R4F", "R4E", "R4D", "R4C", "R4B", "R4A", "R5B", "R5A", "Q4", "Q5", "R8A", "R8B", "R1"]
+# YN stay short. The mirror emitter resistors stand at the cell edges.
+ROW = ["RE7", "Q7", "R3E", "R3D", "R3C", "R3B", "R3A", "R2", "Q2", "Q3", "Q1",
+       "R6", "R7A", "R7B", "R7C", "R7D", "R7E", "Q8", "RE8", "R1"]
 
-TRUNKS = {"A": 2.9, "E5": 2.9, "E1": 3.45, "AN": 4.0,
-          "Y": 5.4, "YN": 5.4, "X": 6.0, "XN": 6.0, "T": 6.6, "D4": 6.6, "D": 7.2, "REF": 7.8}
+TRUNKS = {"A": 2.9, "E7": 2.9, "E8": 2.9, "E1": 3.45, "AN": 4.0,
+          "Y": 5.4, "YN": 5.4, "X": 6.0, "XN": 6.0, "T": 6.6, "VMB": 7.2}
 PINS = {"A": ("Q1", "INPUT"), "AN": ("Q2", "INPUT"), "Y": ("Q7", "OUTPUT"), "YN": ("Q8", "OUTPUT")}
 DEVICES = TRANSISTORS | RESISTORS
+NPN_PITCH = 5.8
 
-# SPEED-UP CAPACITORS  (MIM origin x, bottom net, top net, x of the bottom drop, island side)
-# The plates keep 0.57 um from the Metal5 rails, because their fringe to the rails loads X.
-CAP_W, CAP_L = "28u", "5u"
-CAP_Y = 3.17                # plate from 2.57 to 8.77 um
-CAPS = [(3.15, "X", "Y", "R2", -1), (32.65, "XN", "YN", "R6", 1)]
+# SPEED-UP CAPACITORS  (MIM origin x, bottom net, top net, device under the bottom drop, island side)
+# The plates stand 0.24 um from the Metal5 rails, the wide-line space Mn.e, so that the cell
+# fits its area budget. Plates of 28 um by 5 um, kept 0.57 um clear of the rails for less
+# fringe on X, needed 62 um of width. These are taller and narrower with the same MIM area.
+CAP_W, CAP_L = "24.735u", "5.66u"
+CAP_Y = 2.84                # plate from 2.24 to 9.1 um
+CAPS = [(2.85, "X", "Y", "R2", -1), (29.025, "XN", "YN", "R6", 1)]   # plates 0.24 um apart
+
+VMB_SPUR_X = 56.2           # right of the YN island, clear of both plates
 
 
 def floorplan():
@@ -52,9 +50,10 @@ def floorplan():
 
 
 def build():
-    cell, xs, spans = row.build("jt_vtb_1", ROW, DEVICES, TRUNKS, PINS, bias_pins=("VCS",),
-                                ties=("R2", "R1"))
+    cell, xs, spans = row.build("jt_vtb_1", ROW, DEVICES, TRUNKS, PINS,
+                                bias_pins={"VCS": "INPUT", "VMB": "INPUT"}, ties=("R2", "R1"))
     for x, bottom, top, beside, side in CAPS:
         row.speedup_cap(cell, x, CAP_Y, CAP_W, CAP_L, bottom, top, xs[beside] + 1.0, side, TRUNKS, spans)
+    row.track_spur(cell, "VMB", VMB_SPUR_X, TRUNKS, spans)
     row.draw_trunks(cell, TRUNKS, spans)
-    return cell, {"width_um": cell.width, "area_um2": round(cell.area, 3), "npn_pitch_um": 5.8}
+    return cell, {"width_um": cell.width, "area_um2": round(cell.area, 3), "npn_pitch_um": NPN_PITCH}
