@@ -169,10 +169,12 @@ def main():
     calls += [lambda count=count: amplitude(corner, count) for count in BURSTS]
     high, low, edge_delays, shifts, *amplitudes = bench.parallel(calls)
 
-    # Y is high with A high, and YN with A low
+    # Y is high with A high, and YN with A low. The mismatch row reads Y alone, one value a sample.
     for node, up, down in (("y", high, low), ("yn", low, high)):
         slope = bench.paper_slope(SWEEP[0], up[f"{node}_low"], SWEEP[1], up[f"{node}_high"])
         print(f"dvoh_dvee = {slope:.5f}")
+        if node == "y":
+            print(f"dvoh_dvee_y = {slope:.5f}")
         print(f"eq12_error = {slope - predicted:.5f}")
         print(f"swing_mv = {(up[f'{node}_run'] - down[f'{node}_run']) * 1e3:.2f}")
         print(f"voh_minus_vcs_mv = {(up[f'{node}_run'] - up['vcs_run']) * 1e3:.2f}")

@@ -40,5 +40,5 @@ XRE6B E6 VEE VEE rppd w=0.5u l=8u b=0 m=1
 XRE6C E6 VEE VEE rppd w=0.5u l=8u b=0 m=1
 XRE6D E6 VEE VEE rppd w=0.5u l=8u b=0 m=1
 XQ5 REF VCS E5 VEE npn13G2 Nx=1 le=0.9u we=0.07u
-XR8 E5 VEE VEE rppd w=0.5u l=3.7u b=0 m=1
+XR8 E5 VEE VEE rppd w=0.5u l=3.6u b=0 m=1
 .ends jt_ref_1

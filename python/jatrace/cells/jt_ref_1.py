@@ -26,7 +26,7 @@ RESISTORS = {
     "RP": Resistor("rhigh", "VEE", "E2", "5u", LONG),
     "R13": Resistor("rhigh", "VEE", "E11", "1.9u", LONG), "R12": Resistor("rhigh", "C11", "VBB", "2.6u", 4.65),
     "R11": Resistor("rhigh", "VBB", "VCC", "1u", 8.29),
-    "R8": Resistor("rppd", "VEE", "E5", "3.7u", LONG), "R4": Resistor("rppd", "REF", "VMB", "1.4u", 6.45),
+    "R8": Resistor("rppd", "VEE", "E5", "3.6u", LONG), "R4": Resistor("rppd", "REF", "VMB", "1.4u", 6.45),
     "R5": Resistor("rppd", "REF", "VCC", "5u", 4.0),
     "RE6A": Resistor("rppd", "VEE", "E6", "8u", LONG), "RE6B": Resistor("rppd", "VEE", "E6", "8u", LONG),
     "RE6C": Resistor("rppd", "VEE", "E6", "8u", LONG), "RE6D": Resistor("rppd", "VEE", "E6", "8u", LONG)}
