@@ -9,12 +9,13 @@ from jatrace.bench import BenchError
 SWEEP = (1.8, 2.1)          # VCC range of the supply slopes
 SWEEP_STEP = 0.01
 LCML_SWING = 0.3
-BUFFERS = 5                 # jt_vtb_1 tails on VCS in the counter
-MIRRORS = 10                # VTB mirror transistors on VMB in the counter
+BUFFERS = 5                 # jt_vtb_1 in the counter
+MIRRORS = 2 * BUFFERS       # their mirror transistors on VMB
 RAMPS = (10e-9, 1e-3)
 TOLERANCE = 0.01            # settled within 1 % of the final value
 
-# The counter's VCS load is the tails of its five jt_vtb_1 and the current source of jt_or3_1.
+# The counter's load is its five jt_vtb_1, whose tails sit on VCS and whose ten mirror
+# transistors sit on VMB, and the current source of jt_or3_1 on VCS.
 # Until jt_or3_1 exists, its source is stood in for by an npn13G2 on a 2.5 kOhm rppd (4.55 um),
 # with its collector at the level of the gate's tail node.
 LOAD = """* COUNTER LOAD ON THE SECOND REFERENCE
@@ -67,7 +68,7 @@ def node(name):
 
 # DC: LEVELS, SLOPES, LOAD, MIRROR CURRENT, VCE
 def levels(corner):
-    buffers = "\n".join(f"xvtb{index} a an y{index} yn{index} vcsl vcc 0 jt_vtb_1" for index in range(BUFFERS))
+    buffers = "\n".join(f"xvtb{index} a an y{index} yn{index} vcsl vmbl vcc 0 jt_vtb_1" for index in range(BUFFERS))
     terminals = npn_terminals(corner["netlist"])
     points = {"low": SWEEP[0], "high": SWEEP[1], "run": corner["vdd"]}
     control = ["save all @q.xvtb0.xq7.qnpn13g2[ic]",
@@ -94,7 +95,6 @@ def levels(corner):
         MIRROR.format(name="free", vmb="vmb", count=MIRRORS),
         "xloaded vcsr vbbl vmbl vcc 0 jt_ref_1",
         "vload vcsr vcsl 0",
-        MIRROR.format(name="loaded", vmb="vmbl", count=MIRRORS),
         LOAD.format(swing=LCML_SWING, buffers=buffers),
         ".nodeset v(vcs)={vcs} v(vcsl)={vcs}",
         ".option rshunt=1e12",

@@ -81,9 +81,11 @@ def levels(corner, a_high):
         for label, supply in (("low", SWEEP[0]), ("high", SWEEP[1]), ("run", corner["vdd"])):
             control.append(f"meas dc {node}_{label} find v({node}) at={supply:g}")
             names.append(f"{node}_{label}")
-    control += [f"meas dc vcs_run find v(vcs) at={corner['vdd']:g}",
-                f"meas dc supply_run find i(vmeter) at={corner['vdd']:g}"]
-    names += ["vcs_run", "supply_run"]
+    for label, supply in (("low", SWEEP[0]), ("high", SWEEP[1]), ("run", corner["vdd"])):
+        control.append(f"meas dc vcs_{label} find v(vcs) at={supply:g}")
+        names.append(f"vcs_{label}")
+    control.append(f"meas dc supply_run find i(vmeter) at={corner['vdd']:g}")
+    names.append("supply_run")
 
     name = "a_high" if a_high else "a_low"
     text = bench.run(Path(corner["dir"], name), deck(corner, name, sources, control))
@@ -161,13 +163,15 @@ def amplitude(corner, count):
 # FIGURES
 def main():
     corner = environment()
-    predicted = equation12.evaluate(temperature=corner["temp"], vcc=sum(SWEEP) / 2, vcs=corner["vcs"],
-                                    sheet=equation12.SHEET[corner["res"]]).slope
-
     calls = [lambda: levels(corner, True), lambda: levels(corner, False), lambda: delays(corner)]
     calls += [lambda: rails(corner)]
     calls += [lambda count=count: amplitude(corner, count) for count in BURSTS]
     high, low, edge_delays, shifts, *amplitudes = bench.parallel(calls)
+
+    # The equation takes VCS and its supply slope as jt_ref_1 gives them in the same run.
+    vcs_slope = bench.paper_slope(SWEEP[0], high["vcs_low"], SWEEP[1], high["vcs_high"])
+    predicted = equation12.evaluate(temperature=corner["temp"], vcc=sum(SWEEP) / 2, vcs=high["vcs_run"],
+                                    sheet=equation12.SHEET[corner["res"]], vcs_slope=vcs_slope).slope
 
     # Y is high with A high, and YN with A low. The mismatch row reads Y alone, one value a sample.
     for node, up, down in (("y", high, low), ("yn", low, high)):
@@ -185,6 +189,7 @@ def main():
     for state in (high, low):
         print(f"current_ua = {state['supply_run'] * 1e6:.2f}")
     print(f"eq12_slope = {predicted:.5f}")
+    print(f"vcs_dvee = {vcs_slope:.5f}")
     for rail, figures in shifts.items():
         for name, value in figures.items():
             print(f"{rail}_{name} = {value:.4f}")

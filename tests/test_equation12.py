@@ -62,6 +62,13 @@ def test_slope_against_the_closed_form():
     assert evaluate(degeneration=False).slope == pytest.approx(SLOPE_WITHOUT_RE6, rel=1e-6)
 
 
+def test_vcs_that_rises_with_vcc_lowers_the_slope():
+    # dVCS/dVEE of 0.98 lets V0 = R5 I3 rise by R5/R8 x 0.02 for each volt of VCC.
+    found = evaluate(vcs_slope=0.98)
+    assert found.slope == pytest.approx(SLOPE * (1 - R5 / R8 * 0.02), rel=1e-6)
+    assert evaluate(vcs_slope=1.02).slope > SLOPE > found.slope
+
+
 def test_swing_resistor_is_r2_alone():
     found = evaluate()
     assert found.resistance["R2"] < found.resistance["R3"] / 10

@@ -79,7 +79,7 @@ rm m VMB 100
 XQ1 VBB VCS e1 VEE npn13g2 nx=1
 re1 e1 VEE 100meg
 .ends
-.subckt jt_vtb_1 A AN Y YN VCS VCC VEE
+.subckt jt_vtb_1 A AN Y YN VCS VMB VCC VEE
 iload VCS VEE 1u
 XQ7 VCC A e7 VEE npn13g2 nx=2
 re7 e7 VEE 20k

@@ -67,8 +67,7 @@ class Equation12:
             *(f"{name} = {value:.1f} ohm" for name, value in r.items()),
             f"mirror ratio m = {self.ratio:g}",
             f"Vbe = {self.vbe:.4f} V, V0 = {self.offset:.4f} V, I_ref = {self.current * 1e6:.3f} uA, rd = {self.diode:.1f} ohm",
-            f"dVOH/dVEE = m (R2 + R3) / (R4 + R5 + RE6 + rd) = {self.ratio:g} x {r['R2'] + r['R3']:.1f} / "
-            f"({r['R4'] + r['R5']:.1f} + {r['RE6']:.1f} + {self.diode:.1f}) = {self.slope:.5f}",
+            f"dVOH/dVEE = m (R2 + R3) (1 - R5/R8 (1 - dVCS/dVEE)) / (R4 + R5 + RE6 + rd) = {self.slope:.5f}",
         ])
 
 
@@ -219,10 +218,12 @@ def vbe_at(temperature):
 
 
 def evaluate(schematic=SCHEMATIC, temperature=25.0, vcc=VCC, vcs=None, sheet=SHEET["typ"],
-             reference=REFERENCE_SCHEMATIC, degeneration=True):
+             reference=REFERENCE_SCHEMATIC, degeneration=True, vcs_slope=1.0):
     """Our equation (12), R2, R3 and RE7 from the buffer and R4, R5 and RE6 from the reference.
 
-    degeneration=False leaves RE6 out, as the form of the first buffer did.
+    vcs_slope is dVCS/dVEE in the paper's convention. Below 1, VCS and with it V0 = R5 I3 rise
+    with VCC, which is the first term of the paper's equation (11). degeneration=False leaves
+    RE6 out, as the form of the first buffer did.
     """
     buffer, bias = instances(schematic, BUFFER), instances(reference, REFERENCE)
     r = resistances(buffer, temperature, sheet, BUFFER) | resistances(bias, temperature, sheet, REFERENCE)
@@ -240,7 +241,8 @@ def evaluate(schematic=SCHEMATIC, temperature=25.0, vcc=VCC, vcs=None, sheet=SHE
         raise SchematicError(f"with VCS {vcs:.3f} V, Vbe {vbe:.3f} V and VCC {vcc:.3f} V the mirror carries no current")
     diode = BOLTZMANN * (temperature + 273.15) / CHARGE / current
     emitter = r["RE6"] if degeneration else 0.0
-    slope = ratio * (r["R2"] + r["R3"]) / (r["R4"] + r["R5"] + emitter + diode)
+    offset_rise = r["R5"] / r["R8"] * (1 - vcs_slope)
+    slope = ratio * (r["R2"] + r["R3"]) * (1 - offset_rise) / (r["R4"] + r["R5"] + emitter + diode)
     kept = ("R2", "R3", "RE7", "R4", "R5", "R8", "RE6")
     return Equation12({group: r[group] for group in kept}, ratio, vbe, offset, current, diode, slope)
 
@@ -253,10 +255,11 @@ def main(arguments=None):
     parser.add_argument("--vcc", type=float, default=VCC, help="V, where rd is taken")
     parser.add_argument("--vcs", type=float, help="V, default Vbe + 0.25 V")
     parser.add_argument("--res", choices=sorted(SHEET), default="typ")
+    parser.add_argument("--vcs-slope", type=float, default=1.0, help="dVCS/dVEE, paper convention")
     options = parser.parse_args(arguments)
     try:
         found = evaluate(options.schematic, options.temperature, options.vcc, options.vcs, SHEET[options.res],
-                         options.reference)
+                         options.reference, vcs_slope=options.vcs_slope)
     except SchematicError as error:
         print(f"equation (12): {error}", file=sys.stderr)
         return 1
