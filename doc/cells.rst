@@ -46,19 +46,24 @@ clock high level, so it is characterised with the clock at the corner's ``vcs``.
 places the two clock pairs at the ends and the upper pairs of both latches around the
 loads in the middle, which keeps Q, QN, M and MN under 10 fF of wiring each.
 
-The figures below were printed by ``signoff sim signoff/jatrace.toml tff --corner C`` on
-the extracted cell, clocked through the extracted jt_vtb_1 (LCML drive with 30 ps linear
-edges, VCS at the corner's ``vcs``) and with 10 fF on Q and on QN. The toggle rate is the
-highest drive rate at which an 8-edge burst after idle toggles Q once after every rising
-edge, from six bisection steps.
+The figures below were printed by ``signoff run signoff/jatrace.toml`` on the extracted
+cell, clocked through the extracted jt_vtb_1 (LCML drive with 30 ps linear edges), with VCS
+and VMB from the extracted jt_ref_1 and 10 fF on Q and on QN. Swing and current cover 1.8
+and 2.1 V and -40 and 125 C, the others the corner itself. The toggle rate is the highest
+drive rate at which an 8-edge burst after idle toggles Q once after every rising edge, from
+six bisection steps.
 
-======  ==========  =======  ===========  ===========  ======
-Corner  Swing       Current  Clock to Q   Toggle rate  Energy
-======  ==========  =======  ===========  ===========  ======
-tt      267-290 mV  98 uA    106-110 ps   4.06 GHz     354 fJ
-ss      258-292 mV  89 uA    128-134 ps   3.5 GHz      295 fJ
-ff      270-289 mV  109 uA   87-90 ps     4.81 GHz     408 fJ
-======  ==========  =======  ===========  ===========  ======
+======  ==========  ===========  ===========  ===========  ======
+Corner  Swing       Current      Clock to Q   Toggle rate  Energy
+======  ==========  ===========  ===========  ===========  ======
+tt      251-301 mV  96-102 uA    107-111 ps   3.88 GHz     358 fJ
+ss      249-296 mV  86-92 uA     132-137 ps   3.31 GHz     281 fJ
+ff      253-309 mV  109-116 uA   87-90 ps     4.63 GHz     434 fJ
+======  ==========  ===========  ===========  ===========  ======
+
+With VCS from the reference the current now holds from -40 to 125 C, where a source at the
+corner's ``vcs`` gave 40 to 172 uA. The toggle rate fell from 4.06, 3.5 and 4.81 GHz with
+the buffer's smaller clock amplitude (see jt_vtb_1).
 
 The swing range covers Q and QN in both clock states, and the lower end is the holding
 latch. Energy is taken from VCC per output toggle at a 1 GHz clock.
@@ -130,22 +135,51 @@ extracted jt_vtb_1 on VCS and an npn13G2 on 2.5 kOhm standing in for the source 
 jt_or3_1, which draw the load current in the table (``ref.load_ua``). Slopes are in the
 paper's convention, and the ranges cover -40 and 125 C (VBB also 1.8 and 2.1 V).
 
-======  ========  =========  ===========  ===========  ========  ========  ========  =======
-Corner  VCS       VCS error  dVCS/dVEE    VCC - VBB    dVBB/dVEE Load      VCS load  Settle
-======  ========  =========  ===========  ===========  ========  ========  ========  =======
-tt      1.0364 V  -3.6 mV    0.983-0.991  143-154 mV   0.005-    0.9-3.0   -0.3 to   0-2.9
-                                                       0.009     uA        -1.1 mV   ns
-ss      0.9509 V  +0.9 mV    0.982-0.991  142-156 mV   0.005-    1.5-4.9   -0.6 to   0-5.8
-                                                       0.009     uA        -2.5 mV   ns
-ff      1.0923 V  -7.7 mV    0.982-0.991  144-155 mV   0.005-    0.6-1.8   -0.1 to   0-2.4
-                                                       0.009     uA        -0.5 mV   ns
-======  ========  =========  ===========  ===========  ========  ========  ========  =======
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VCS
+     - VCS error
+     - dVCS/dVEE
+     - VCC - VBB
+     - dVBB/dVEE
+     - Load
+     - VCS under load
+     - Settle
+   * - tt
+     - 1.0364 V
+     - -3.6 mV
+     - 0.983 to 0.991
+     - 143 to 154 mV
+     - 0.005 to 0.009
+     - 0.8 to 2.6 uA
+     - -0.2 to -1.0 mV
+     - 0 to 2.9 ns
+   * - ss
+     - 0.9509 V
+     - +0.9 mV
+     - 0.982 to 0.991
+     - 142 to 156 mV
+     - 0.005 to 0.009
+     - 1.3 to 4.2 uA
+     - -0.5 to -2.2 mV
+     - 0 to 5.8 ns
+   * - ff
+     - 1.0923 V
+     - -7.7 mV
+     - 0.982 to 0.991
+     - 144 to 155 mV
+     - 0.005 to 0.009
+     - 0.5 to 1.6 uA
+     - -0.1 to -0.4 mV
+     - 0 to 2.4 ns
 
 The settle time is 1 to 6 ns on the 10 ns ramps and 0 on the 1 ms ramps, where the outputs
 are already within 1 % when VCC stops rising. The cell draws 443 to 920 uA, 709 uA (1.49 mW)
-at ff and 2.1 V. VMB sets 34 to 50 uA in each of ten mirror units at 1.8 V and 48 to 67 uA
-at 2.1 V over the corners and temperatures, within 2.5 % of the I2 that jt_vtb_1's own
-branch gives at the same point (``ref.mirror_ua`` against ``ref.vtb_i2_ua``).
+at ff and 2.1 V. VMB sets about 40 uA in each of ten mirror units at 1.8 V and 54 to
+58 uA at 2.1 V at the corners, and the mirror of a jt_vtb_1 on the loaded reference
+carries the same within 0.3 % (``ref.mirror_ua`` against ``ref.vtb_i2_ua``).
 
 The ``ref_no_startup`` fault ties the start-up string to VEE at both ends. In schematic
 runs at tt, ss and ff the reference then stayed at VCS of about 1 mV and VBB at VCC on both
@@ -212,11 +246,52 @@ island beside the plate, which drops to the output's trunk. I1 is about 215 uA
 4 GHz. With about 170 uA the extracted cell gave only 99 to 125 mV of differential clock
 amplitude into an extracted jt_tff_1 at the first edge after idle.
 
-The cell draws 335 to 438 uA from VCC, is 57.6 um wide (653.2 um2), and has five
-npn13G2 and 15 rppd pieces, the long resistors being strings of 8 um pieces. The row is
-RE7, Q7, the R3 string with R2, Q2, Q3, Q1, R6 with the R7 string, Q8, RE8 and R1. The
-bases of Q7 and Q8 share one VMB trunk, which reaches the Metal4 track through a spur
-right of the YN island.
+The cell draws 281, 320 and 359 uA from VCC at ss, tt and ff, against 335 to 438 uA with
+its own branch, is 57.6 um wide (653.2 um2, 1012.4 um2 before), and has five npn13G2 and 15
+rppd pieces, the long resistors being strings of 8 um pieces. The row is RE7, Q7, the R3
+string with R2, Q2, Q3, Q1, R6 with the R7 string, Q8, RE8 and R1. The bases of Q7 and Q8
+share one VMB trunk, which reaches the Metal4 track through a spur right of the YN island.
+
+The figures below were printed by ``signoff run signoff/jatrace.toml`` on the extracted
+cell, with VCS and VMB from the extracted jt_ref_1 and the counter's ten mirror transistors
+on VMB, driving an extracted jt_tff_1 with 10 fF on Q and QN. Slope, swing and VOH - VCS
+cover -40 and 125 C (swing and VOH also 1.8 and 2.1 V), the others the corner itself.
+
+======  ===========  ==========  ============  ===========  ========  ==========
+Corner  Slope        Swing       VOH - VCS     Clock amp.   Delay     eq12_error
+======  ===========  ==========  ============  ===========  ========  ==========
+tt      0.980-1.000  229-234 mV  -16 to 14 mV  126 mV       36-45 ps  -0.003
+ss      0.977-1.000  222-229 mV  -20 to 11 mV  118 mV       42-49 ps  -0.007
+ff      0.979-0.998  235-242 mV  -12 to 17 mV  138 mV       32-39 ps  -0.001
+======  ===========  ==========  ============  ===========  ========  ==========
+
+The clock amplitude was 140, 130 and 155 mV with the capacitor plates 0.57 um from the
+rails, so the taller plates cost 12 to 17 mV through their fringe to the Metal5 rails.
+
+Under mismatch, 30 samples at tt (the stretch row ``vtb_tracking_mismatch``) gave slopes of
+0.964 to 1.037 for Y, a mean of 0.995 and a sigma of 0.016, and three samples fell outside
+0.975 to 1.025. The strings alone were expected to give about 0.7 %, so the rest comes from
+the mirror pair and its single-piece RE7 against the reference's diode and RE6.
+
+The ``vtb`` bench also lifts the slice's VEE (buffer and flip-flop) by 2 mV against the
+reference, and separately lowers its VCC by 2 mV. The closed form is the unit test
+``test_rail_sensitivity_against_a_closed_form``. A millivolt of VEE lift takes 1 mV from
+RE7 + Vt/I2, so I2 falls by 1/(I2 RE7 + Vt), about 0.41 %. VOH over the local VEE rises by
+(R2 + R3) dI2 - 1 mV, about 3.1 mV, and the flip-flop's current by that over its 0.25 V of
+VRE, about 1.2 %. A millivolt of VCC sag lowers VOH by 1 mV and the current by about 0.4 %,
+and leaves I2 alone, because VMB is set against the reference's rails.
+
+======  ==========  ===========  ==========  ===========  ==========
+Corner  VEE lift    VEE lift     VEE lift    VCC sag      VCC sag
+        I2          VOH          clock       VOH          clock
+======  ==========  ===========  ==========  ===========  ==========
+tt      -0.42 %/mV  +2.96 mV/mV  +1.08 %/mV  -0.98 mV/mV  -0.36 %/mV
+ss      -0.44 %/mV  +2.65 mV/mV  +0.96 %/mV  -0.95 mV/mV  -0.35 %/mV
+ff      -0.42 %/mV  +3.13 mV/mV  +1.12 %/mV  -0.99 mV/mV  -0.36 %/mV
+======  ==========  ===========  ==========  ===========  ==========
+
+The plan counted 0.76 % per mV of VEE lift and 0.34 % per mV of VCC sag. The VCC figure
+holds, and the VEE figure is about 1.0 to 1.1 % per mV, which the rail script must use.
 
 jt_or3_1
 --------

@@ -6,16 +6,13 @@ fixed in the plan without easing a requirement. Each row names the spec row, che
 test that covers the fix, and the last column says what covers it in the tree as it
 stands.
 
-jt_tff_1 and jt_vtb_1 are built, together with jt_tff_1_pair, two abutted flip-flops
-extracted with wire resistance as a trial. A full ``signoff run signoff/jatrace.toml``
-passes lock, drc, lvs, pex, lef, original, logic, liberty, arcs and rebuilt on these
-cells, with Liberty of both cells at tt, ss and ff. The benches are ``tff`` (the
-flip-flop clocked through jt_vtb_1), ``vtb`` and ``supply`` (``doc/supply.rst``).
-
-jt_ref_1 is being added with its ``ref`` bench. It drives VCS, VBB and a third bias
-track, the shared mirror bias VMB on Metal4 over the VCS track. jt_vtb_1 still sets its
-own mirror current and moves onto VMB next. Everything marked "planned" or "not built
-yet" comes later.
+jt_tff_1, jt_vtb_1 and jt_ref_1 are built, together with jt_tff_1_pair, two abutted
+flip-flops extracted with wire resistance as a trial. A full ``signoff run
+signoff/jatrace.toml`` passes lock, drc, lvs, pex, lef, original, logic, liberty, arcs,
+rebuilt and faults on these cells, with Liberty of jt_tff_1 and jt_vtb_1 at tt, ss and ff.
+jt_ref_1 drives VCS, VBB and the shared mirror bias VMB, and the benches ``ref``, ``vtb``,
+``tff`` and ``supply`` (``doc/supply.rst``) take their bias from it. Everything marked
+"planned" or "not built yet" comes later.
 
 First review
 ------------
@@ -57,9 +54,9 @@ First review
      - ``vtb_tracking`` and ``ref_vcs_supply`` tightened to 0.975 to 1.025, and every
        slice's current held within 5 % from 1.8 to 2.1 V with the real reference and VTB.
      - ``cnt4_current_supply``, ``vtb_tracking``, ``ref_vcs_supply``
-     - Partly. ``vtb_tracking`` runs on the extracted jt_vtb_1 and gives 0.979 to 1.014 at
-       tt, ss and ff (row B6 for the ``at`` temperatures). ``ref_vcs_supply`` and
-       ``cnt4_current_supply`` are planned with jt_ref_1 and jt_cnt4_1.
+     - Partly. With the extracted jt_ref_1, ``vtb_tracking`` gives 0.977 to 1.000 and
+       ``ref_vcs_supply`` 0.982 to 0.991 at every corner, -40 and 125 C.
+       ``cnt4_current_supply`` is planned with jt_cnt4_1.
    * - 4
      - With A[i+1] taken from Q[i] each stage toggles when the previous Q rises, so the
        counter counts 0, 15, 14, 13.
@@ -105,8 +102,8 @@ First review
        larger, and one named entry for each check a fault must break.
      - the ``[[fault]]`` entries
      - Partly. ``tests/faults/vtb_r3_unequal.patch`` makes R3 15 % larger on both strings
-       (slopes 1.11 to 1.15) and is gated on ``vtb_voh`` for now (row B6). The counter's
-       fault comes with jt_cnt4_1.
+       and is caught by ``vtb_tracking`` and by ``vtb_voh``. The counter's fault comes with
+       jt_cnt4_1.
    * - 9
      - jt_tff_1 has no VCS pin, so its current follows the clock high level and fixed
        clock levels run it at 139 uA (ss with tt levels) or 60 uA (tt with ss levels).
@@ -114,9 +111,8 @@ First review
      - The corner parameter ``vcs`` (1.04, 0.95, 1.10 V) is locked and used in the cell's
        ``levels``, and ``ref_vcs`` holds the reference to it within 25 mV.
      - ``ref_vcs``, the arcs check
-     - Partly. The logic check drives the clock at the corner's ``vcs`` levels, and the
-       ``supply`` bench does the same and reads VRE of 248, 252 and 249 mV at tt, ss and
-       ff. ``ref_vcs`` is planned with jt_ref_1, and arcs with characterisation.
+     - Covered. The logic and arcs checks drive the clock at the corner's ``vcs`` levels,
+       and ``ref_vcs`` holds the extracted jt_ref_1 within -7.7 to +0.9 mV of them.
    * - 10
      - Verilog written in place and never compared with a rebuilt copy lets a stale model
        pass.
@@ -210,10 +206,11 @@ Found while building
      - With VCS held at the corner's vcs, the VTB and flip-flop rows fail at the ``at``
        temperatures, because the fixed level no longer sits a Vbe plus 0.25 V above ground.
        At ff and 125 C the VTB slope is 0.962.
-     - None until jt_ref_1 exists. With vcs set to the reference's value at each
-       temperature (``signoff sim ... --at vcs=...``) the slopes are 0.988 to 1.010. The
-       R3 fault is therefore gated on ``vtb_voh`` for now.
-     - ``vtb_tracking``, ``vtb_swing``, ``tff_swing``, ``tff_current``, pending
+     - The benches take VCS and VMB from the extracted jt_ref_1. ``vtb_tracking``,
+       ``vtb_swing`` and ``tff_current`` now pass at every ``at`` point, and the R3 fault is
+       gated on ``vtb_tracking`` as well as ``vtb_voh``. ``tff_swing`` misses by 1 mV at ss,
+       125 C and 1.8 V.
+     - ``vtb_tracking``, ``vtb_swing``, ``tff_swing``, ``tff_current``
    * - B7
      - The first jt_ref_1 fed VCS from a resistor, which moved VCS by about 0.1 V/V. With a
        PMOS mirror in its place the loop has a zero-current state, and a start-up transistor
@@ -320,8 +317,8 @@ First round
      - serious
      - Every resistor of the tracking ratio and of the swing stays rppd of one width.
      - ``vtb_tracking``, ``vtb_swing`` at -40 and 125 C
-     - Not built yet (jt_vtb_1 on VMB), when the ratio spans jt_ref_1 and jt_vtb_1.
-       jt_vtb_1 as built has every resistor in rppd 0.5 um wide.
+     - Covered. Every resistor of the ratio in jt_vtb_1 and jt_ref_1 is rppd 0.5 um wide,
+       and ``vtb_tracking`` (0.977 to 1.000) and ``vtb_swing`` (222 to 242 mV) pass.
    * - R2
      - Short rhigh strings do not match. The ratio of two 16 kOhm strings has a sigma of
        4.4 to 4.6 % in rhigh at 0.5 by 5.9 um, against 0.71 to 0.75 % in rppd as drawn,
@@ -332,7 +329,9 @@ First round
        shared bias branch (V3), and a stretch row runs the slope under mismatch with
        fixed seeds.
      - goal ``area_per_bit_um2``, the stretch mismatch row
-     - Not built yet (jt_vtb_1 on VMB and jt_cnt4_1).
+     - Partly. The strings are as before. The stretch row gave a sigma of 0.016 over
+       30 samples at tt, more than the strings alone, with three samples outside the
+       limits (``doc/cells.rst``). The area goal waits for jt_cnt4_1.
    * - R3
      - The VTB tails of about 215 uA draw about 0.83 uA of base current each at ss and
        125 C (beta about 260), 4.5 uA with the OR/NOR. Through a diode and 2.5 kOhm
@@ -405,8 +404,9 @@ Second round, the shared VMB
        stage that needs little headroom, such as a PMOS from VCC. Every bench that judges
        a VTB puts ten mirror bases on VMB.
      - ``vtb_tracking``, ``vtb_voh``, ``cnt4_current_supply``
-     - Not built yet (jt_vtb_1 on VMB and jt_cnt4_1). The ref bench prints the current
-       of ten VTB mirror transistors on VMB for information only.
+     - Partly. The diode runs at four times one mirror's current, and the vtb, tff and
+       ref benches put ten mirror transistors on VMB. ``vtb_tracking`` gives 0.977 to
+       1.000 and ``vtb_voh`` -20 to +17 mV. ``cnt4_current_supply`` waits for jt_cnt4_1.
    * - V2
      - The plan's equation (12) left out RE6, the emitter resistor of the reference
        diode. With R4 as built and RE6 added the slope is 0.78 at every corner. With R4
@@ -416,8 +416,10 @@ Second round, the shared VMB
      - m (R2 + R3) = R4 + R5 + RE6 + rd, with m set by RE6 over RE7 and the emitter
        counts. RE6 is drawn as copies of RE7.
      - ``vtb_eq12``, the equation (12) unit tests
-     - Not built yet (jt_vtb_1 on VMB). The script and its tests still take the form of
-       the VTB as built, which has no RE6.
+     - Covered. The script reads both schematics and also takes the VCS slope, the first
+       term of the paper's equation (11), which was worth 0.025 at ss. ``vtb_eq12`` reads
+       -0.007 to -0.001, and the unit test without RE6 disagrees with a simulated slope by
+       more than 0.2.
    * - V3
      - Without the branch the VTB is 55.2 um long, but mirror emitter resistors in two
        pieces make it 61 um, and the 210 fF capacitors as drawn need about 62 um
@@ -428,14 +430,19 @@ Second round, the shared VMB
        pair the budget comes to 2320 um2 per bit.
      - goal ``area_per_bit_um2``, ``vtb_clock_amp`` measured again for the plates'
        fringe
-     - Not built yet (jt_vtb_1 on VMB and jt_cnt4_1).
+     - Partly. jt_vtb_1 is 57.6 um (653.2 um2). The plates sit 0.24 um from the rails,
+       not 0.21 um, because rule M5.e asks 0.24 um between two wide Metal5 lines (the
+       kit's deck did not flag 0.21 um). ``vtb_clock_amp`` fell to 118 to 138 mV and stays
+       pending. The area goal waits for jt_cnt4_1.
    * - V4
      - With a shared VMB, 5 mV of VEE lift at a slice raises its clock current by 3.8 %,
        and 5 mV of VCC sag lowers it by 1.7 %.
      - moderate
      - The rail script reports VCC as well as VEE and uses about 0.76 % per mV.
      - ``rails_drop``, the rail script's report
-     - Not built yet (the rail script and jt_cnt4_1).
+     - Partly. The vtb bench measures 0.96 to 1.12 % of clock current per mV of VEE lift
+       and -0.35 to -0.36 % per mV of VCC sag (``doc/cells.rst``), so the rail script must
+       use about 1.1 % per mV, not 0.76 %. The rail script waits for jt_cnt4_1.
    * - V5
      - At VOL the degenerated mirrors sit at a Vce of 0.38 V and a Vbc of +0.26 V
        (2.1 V, 125 C), and the swing stays at 232 to 236 mV.

@@ -25,28 +25,33 @@ note covers headroom only, and no Vce is measured here.
 Levels
 ------
 
-=========================  =========  =========  ========  ==========  ==========  ======  =======
+=====================  =========  =========  ========  ==========  ==========  ======  =======
 Run                    Vbe,upper  Vbe,lower  VRE       Vs,min      Vs,min      Floor   Held
                                                        full swing  single      margin  swing
 =====================  =========  =========  ========  ==========  ==========  ======  =======
-tt                     791.7 mV   792.3 mV   247.7 mV  1.432 V     1.582 V     218 mV  275 mV
-ss                     696.0 mV   697.7 mV   252.3 mV  1.246 V     1.396 V     404 mV  268 mV
-ff                     850.4 mV   850.5 mV   249.5 mV  1.550 V     1.700 V     100 mV  281 mV
-ss, -40 C, vcs 1.10    857.8 mV   858.3 mV   241.7 mV  1.558 V     1.708 V     92 mV   276 mV
+tt                     791.3 mV   791.9 mV   244.5 mV  1.428 V     1.578 V     222 mV  271 mV
+ss                     696.1 mV   697.8 mV   253.1 mV  1.247 V     1.397 V     403 mV  269 mV
+ff                     849.7 mV   849.9 mV   242.5 mV  1.542 V     1.692 V     108 mV  273 mV
+ss, -40 C              857.2 mV   857.7 mV   235.4 mV  1.550 V     1.700 V     100 mV  269 mV
 =====================  =========  =========  ========  ==========  ==========  ======  =======
+
+The clock levels are VCS of the extracted jt_ref_1 and VCS - 0.23 V, and the rows were
+printed by ``signoff sim signoff/jatrace.toml supply --corner C`` (the last with
+``--at temp=-40``). Before the reference existed, the same bench drove the clock from the
+corner's ``vcs`` and gave VRE of 242 to 252 mV.
 
 In every run the worst path was the slave's data pair with CLK high.
 
 We read the results as follows:
 
-* The extracted flip-flop lands within 15 mV of the schematic table. At tt it gives
-  1.432 V against 1.43 V, at 125 C 1.246 V against 1.25 V, and in the cold case 1.558 V
+* The extracted flip-flop lands within 25 mV of the schematic table. At tt it gives
+  1.428 V against 1.43 V, at 125 C 1.247 V against 1.25 V, and in the cold case 1.550 V
   against 1.57 V.
-* VRE stays between 242 and 252 mV in every run, so the corner ``vcs`` values hold the
-  emitter resistor voltage at its design value from -40 to 125 C, and the switching
-  current moves only with the rppd corner.
-* The margin to the 1.8 V floor in the cold case is 242 mV for a full-swing gate and
-  92 mV for a single-ended gate. The architecture expects 230 mV and 80 mV. The OR/NOR
+* VRE stays between 235 and 253 mV in every run, so the reference holds the emitter
+  resistor voltage near its design value from -40 to 125 C, and the switching current
+  moves mostly with the rppd corner.
+* The margin to the 1.8 V floor in the cold case is 250 mV for a full-swing gate and
+  100 mV for a single-ended gate. The architecture expects 230 mV and 80 mV. The OR/NOR
   is single-ended and remains the gate that the floor is judged on.
 * Vbe,upper is within 2 mV of Vbe,lower. The conducting upper pair carries the switching
   current less the few microamperes of keep-alive current that R4 or R8 passes between
@@ -75,65 +80,65 @@ jt_vtb_1 gives the flip-flop clocks a high level VOH that stays a fixed height a
 ground while VCC moves, as section II.B of "A Voltage Compensated Series-Gate Bipolar
 Circuit Operating at Sub-2 V" describes. Each output hangs from VCC through the string
 R2 + R3, and the bottom of the string is pulled down by a current that grows with the
-supply. Our circuit takes that current from a mirror, so the paper's equation (12) gets
-two more terms.
+supply. That current is mirrored from a branch in jt_ref_1, shared by every buffer through
+VMB, so the paper's equation (12) gets more terms.
 
-With A high, Q2 is off and the Y string carries only the mirror current m I_ref. In our
-frame the paper's equations (3), (4) and (8) to (10) become::
+With A high, Q2 is off and the Y string carries only the mirror current I2 = m I_ref. In
+our frame the paper's equations (3), (4) and (8) to (10) become::
 
     VOH   = VCC - m (R2 + R3) I_ref
-    I_ref = (VCC - V0 - Vbe(Q6)) / (R4 + R5)
+    I_ref = (VCC - V0 - Vbe(Q6)) / (R4 + R5 + RE6)
     V0    = R5 I3,   I3 = (VCS - Vbe(Q5)) / R8
 
-VCS traces VEE, so I3 and V0 do not move with VCC, which is the step from the paper's
-(11) to (12). Vbe(Q6) does move, by rd = Vt / I_ref for each unit of I_ref. The paper's
-dV/dVEE is 1 - dV/dVCC in our frame, and differentiating gives our form of equation
-(12)::
+R2, R3 and the mirror Q7 over RE7 are in the buffer. R4, R5, R8, Q5 and the diode Q6 over
+RE6 are in the reference. m is the emitter ratio of Q7 (Nx = 2) to Q6 (Nx = 8), 1/4, and
+RE6 is four copies of RE7 in parallel, so diode and mirror run at one current density and
+the small-signal ratio is m as well. Vbe(Q6) moves with I_ref by rd = Vt / I_ref. The paper's
+dV/dVEE is 1 - dV/dVCC in our frame, and differentiating gives our form of equation (12)::
 
-    dVOH/dVEE = m (R2 + R3) / (R4 + R5 + rd)
+    dVOH/dVEE = m (R2 + R3) (1 - R5/R8 (1 - dVCS/dVEE)) / (R4 + R5 + RE6 + rd)
 
-With m = 1, R5 = 0 and rd neglected it is the paper's (R2 + R3) / R4. In the schematic,
-Q7 and Q8 have twice the Nx of Q6 (m = 2), so the reference branch carries half of each
-string's current. rd is about 3 % of R4 + R5, which is why R4 is drawn that much shorter
-than 2 (R2 + R3) - R5. The capacitors across R3 carry no DC current and do not enter
-the equation.
+With dVCS/dVEE = 1 the middle factor is 1, which is the step from the paper's (11) to (12),
+and the equation is m (R2 + R3) / (R4 + R5 + RE6 + rd). The reference's VCS slope is 0.982
+to 0.991, and R5/R8 is 1.36, so V0 rises with VCC and lowers the buffer's slope by 0.012 to
+0.025. The bench therefore gives the script the VCS slope it measures in the same run. The
+capacitors across R3 carry no DC current and do not enter the equation.
 
-``python/jatrace/equation12.py`` evaluates the equation from the schematic. It reads
-every rppd of the R2, R3, R4, R5 and R8 groups and of the YN string (R6, R7), follows
-each group as a series chain, and refuses a schematic with a missing resistor, a value it
-cannot read, or two strings that differ. The values it takes are:
+``python/jatrace/equation12.py`` evaluates the equation from the two schematics. It reads
+every rppd of the R2, R3, RE7 groups and of the YN string (R6, R7, RE8) in
+``cells/jt_vtb_1.spice`` and of R4, R5, R8 and the parallel RE6 pieces in
+``cells/jt_ref_1.spice``. It refuses a schematic with a missing resistor, a value it cannot
+read, two strings or two mirrors that differ, or an RE6/RE7 that does not repeat the
+emitter ratio. The values it takes are:
 
 * Each rppd is rsh l / (w + 12 nm) plus 35 ohm um / w at each end, with the kit's
   temperature coefficients referred to 27 C. The kit's subcircuit and its r3_cmc model each
   widen w by 6 nm, so 12 nm is what ngspice simulates. rsh is 260, 286 and 234 ohm/sq
   at the typ, wcs and bcs res corners.
-* m is the Nx of Q7 over that of Q6. Q6, Q7 and Q8 must have the same le and we.
 * Vbe is 0.79 V at 25 C and falls 0.9 mV/K, the slope of the locked ``vcs`` values.
-* rd is taken at VCC = 1.95 V, the middle of the 1.8 to 2.1 V sweep, with the corner's
-  ``vcs``.
+* rd is taken at VCC = 1.95 V, the middle of the 1.8 to 2.1 V sweep.
 
-The ``vtb`` bench measures the slope of VOH from a DC sweep of VCC from 1.8 to 2.1 V,
-for Y with A high and for YN with A low, with VCS from an ideal source at the corner's
-``vcs``, and prints it as ``vtb.dvoh_dvee``. It calls the script at the run's temperature and prints the difference
-as ``vtb.eq12_error``. It runs on the extracted jt_vtb_1.
+The equation without RE6, the form of the first buffer, predicts about 1.3 for the same
+resistors, and a unit test checks that it disagrees with a simulated slope by more than 0.2
+while the full form agrees within 0.03.
 
-=====  ===========  =========  =============  ========  =========
-Run    Temperature  rd         Equation (12)  Measured  Error
-=====  ===========  =========  =============  ========  =========
-tt     25 C         1085 ohm   0.99989        1.00017   +0.00028
-ss     125 C        1467 ohm   0.99196        0.97900   -0.01296
-ff     -40 C        817 ohm    1.00639        1.01370   +0.00731
-=====  ===========  =========  =============  ========  =========
+The ``vtb`` bench measures the slope of VOH from a DC sweep of VCC from 1.8 to 2.1 V, for Y
+with A high and for YN with A low, with VCS and VMB from the extracted jt_ref_1 and the
+counter's ten mirror transistors on VMB, and prints it as ``vtb.dvoh_dvee``. It calls the
+script at the run's temperature, VCS and VCS slope and prints the difference as
+``vtb.eq12_error``.
 
-The equation column was printed by these commands, from the project's root:
+=====  ===========  ==========  =============  ========  =======
+Run    Temperature  dVCS/dVEE   Equation (12)  Measured  Error
+=====  ===========  ==========  =============  ========  =======
+tt     25 C         0.98824     0.99449        0.99176   -0.0027
+ss     125 C        0.98231     0.98470        0.97727   -0.0074
+ff     -40 C        0.99099     0.99857        0.99755   -0.0010
+=====  ===========  ==========  =============  ========  =======
 
-* tt: ``PYTHONPATH=python python3 -m jatrace.equation12 --temperature 25 --vcs 1.04 --res typ``
-* ss: ``PYTHONPATH=python python3 -m jatrace.equation12 --temperature 125 --vcs 0.95 --res wcs``
-* ff: ``PYTHONPATH=python python3 -m jatrace.equation12 --temperature -40 --vcs 1.10 --res bcs``
-
-The measured column is ``vtb.dvoh_dvee`` and the error ``vtb.eq12_error`` from
-``signoff sim signoff/jatrace.toml vtb --corner tt`` (and ``ss``, ``ff``) on the extracted
-cell, which gave the same slopes as the schematic to five digits.
-Every run is inside the ``vtb_tracking`` and ``vtb_eq12`` limits. The ss run is the
-closest, 0.004 above the floor of ``vtb_tracking``, and its measured slope is 0.013 under
-the equation.
+The columns are ``vtb.vcs_dvee``, ``vtb.eq12_slope``, ``vtb.dvoh_dvee`` and
+``vtb.eq12_error`` from ``signoff run signoff/jatrace.toml`` on the extracted cells, at each
+corner's own supply and temperature. Before the VCS slope entered the equation, the error was
+-0.032 at ss, because R5/R8 of 1.36 turns the reference's 0.018 V/V of VCS into 0.025 of
+slope. Of the remaining -0.0074 at ss, 0.005 is the base current of the eight extra mirror
+transistors on VMB, which a run with the buffer's two mirrors alone gave as 0.98249.
