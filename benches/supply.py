@@ -5,7 +5,7 @@ from pathlib import Path
 from jatrace import bench
 from jatrace.headroom import margin, settled, stack, worst
 
-DECK = """* jt_tff_1 with a static clock at the VCS levels of jt_ref_1
+DECK = """* jt_tff_1 with a static clock at the VCS levels of jt_ref_1, and jt_or3_1
 .include "{header}"
 .include "{netlist}"
 
@@ -24,6 +24,14 @@ xhigh clk_high clkn_high q_high qn_high vcc 0 jt_tff_1
 bclk_low clk_low 0 v=v(vcs)-0.23
 bclkn_low clkn_low 0 v=v(vcs)
 xlow clk_low clkn_low q_low qn_low vcc 0 jt_tff_1
+
+* OR/NOR with its inputs low, so the VBB transistor conducts, and with A high
+xgate a_low b_low c_low y_low yn_low vbb vcs vcc 0 jt_or3_1
+xgate_high a_high b_low c_low y_high yn_high vbb vcs vcc 0 jt_or3_1
+va_low vcc a_low 0.3
+vb_low vcc b_low 0.3
+vc_low vcc c_low 0.3
+va_high a_high 0 {{vdd}}
 
 * PRESET STATE
 .ic v(xhigh.m)={{vdd - 0.3}} v(xhigh.mn)={{vdd}} v(q_high)={{vdd - 0.3}} v(qn_high)={{vdd}}
@@ -49,12 +57,17 @@ PATHS = [
     ("master data", ("q_low", "qn_low"), "xlow.mde", "clkn_low", "xlow.me"),
     ("slave hold", ("q_low", "qn_low"), "xlow.she", "clkn_low", "xlow.se"),
 ]
+# The single-ended OR/NOR: its conducting input against VBB over the VCS current source
+GATE_PATHS = [
+    ("VBB input", ("a_low", "vbb"), "xgate.e", "vcs", "xgate.e5"),
+    ("A input", ("a_high", "vbb"), "xgate_high.e", "vcs", "xgate_high.e5"),
+]
 EARLIEST = 5e-9             # least time of the first sample
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    nodes = sorted({name for _, bases, *others in PATHS for name in (*bases, *others)})
+    nodes = sorted({name for _, bases, *others in PATHS + GATE_PATHS for name in (*bases, *others)})
 
     # A plain .op is not used. At 125 C its direct solve stops on a NaN in the npn13G2
     # self-heating, and gmin stepping then lands on the balanced point of the holding latch.
@@ -83,6 +96,17 @@ def main():
     print(f"floor_margin_mv = {1000 * margin(chosen.eq2()):.1f}")
     print(f"held_swing_mv = {1000 * min(one.input_swing for one in stacks):.2f}")
     print(f"worst path: {chosen.name}")
+
+    # The OR/NOR has a single-ended input, so its figure keeps the V1/2 term.
+    gates = [stack(name, [volts[base] for base in bases], volts[upper], volts[clock], volts[emitter])
+             for name, bases, upper, clock, emitter in GATE_PATHS]
+    gate = worst(gates)
+    print(f"or3_vbe_upper_mv = {1000 * gate.vbe_upper:.2f}")
+    print(f"or3_vbe_source_mv = {1000 * gate.vbe_clock:.2f}")
+    print(f"or3_vre_mv = {1000 * gate.vre:.2f}")
+    print(f"or3_eq2_v = {gate.eq2():.4f}")
+    print(f"or3_floor_margin_mv = {1000 * margin(gate.eq2()):.1f}")
+    print(f"or3 worst path: {gate.name}")
     return 0
 
 
