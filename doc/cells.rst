@@ -24,9 +24,9 @@ jt_cnt4_1          tiled 4-bit counter                 A, B, C (hits), P0 to P3,
 =================  ==================================  ====================================  ==========  ===================
 
 Every CML cell has the power pins VCC and VEE. jt_cml2cmos_out_1 has VDD and VSS only.
-jt_tff_1, jt_vtb_1 and jt_ref_1 are built so far. jt_vtb_1 takes its mirror bias from VMB,
-and its benches still take VCS from a source. The supply levels and equation (2) are
-in ``doc/supply.rst``.
+jt_tff_1, jt_vtb_1 and jt_ref_1 are built so far, and jt_or3_1 is drawn but has no bench or
+Liberty yet. jt_vtb_1 takes its mirror bias from VMB, and its benches still take VCS from a
+source. The supply levels and equation (2) are in ``doc/supply.rst``.
 
 jt_tff_1
 --------
@@ -299,6 +299,13 @@ jt_or3_1
 The OR/NOR is a one-level LCML gate with its own VCS current source and single-ended
 inputs compared with VBB. It is the gate with the least headroom, so the supply floor is
 judged on it.
+
+The layout has five npn13G2 and three rppd resistors and is 34.56 um wide (391.9 um2). The
+row is R3, R1, Q4, Q5, Q1, Q2, Q3, R2. The reference transistor Q4 stands beside its load
+R1 and the inputs end at their load R2, so Y and YN reach no further than their own devices,
+and the source Q5 sits between the two sides under the common emitters. The bases of Q4 and
+Q5 drop straight to the VBB and VCS tracks, each input pin stands just left of its base, and
+the substrate ties are beside R3 and R2.
 
 Converter pair
 --------------

@@ -1,8 +1,10 @@
+from pathlib import Path
+
+import klayout.db as db
 import pytest
 
-from jatrace import tech
-from jatrace import row
-from jatrace.cells import jt_ref_1, jt_tff_1
+from jatrace import equation12, row, tech
+from jatrace.cells import jt_or3_1, jt_ref_1, jt_tff_1
 from jatrace.layout import Cell
 
 
@@ -110,3 +112,81 @@ def test_reference_nets_have_one_way_out():
     nets |= {net for mirror in jt_ref_1.MIRRORS.values() for net in (mirror.reference, mirror.output)}
     series = {net for net in nets if net.startswith(("ST", "RC"))}
     assert nets - set(tech.RAILS) - series - {"VBB"} == set(jt_ref_1.TRUNKS)
+
+
+def um(box):
+    return db.Region(db.Box(*(round(value / tech.DBU) for value in box)))
+
+
+# OR/NOR
+OR3_BUDGET = 73 * tech.WIDTH_GRID           # 35.04 um, 400 um2
+OR3_SCHEMATIC = Path(__file__).resolve().parents[1] / "cells" / "jt_or3_1.spice"
+
+
+@pytest.fixture(scope="module")
+def or3():
+    return jt_or3_1.build()
+
+
+def test_or3_width_within_its_budget(or3):
+    cell, report = or3
+    assert report["width_um"] == cell.width == pytest.approx(34.56)
+    assert tech.on_grid(cell.width, tech.WIDTH_GRID)
+    assert cell.width <= OR3_BUDGET + 1e-9
+    assert report["area_um2"] == pytest.approx(cell.width * tech.PITCH, abs=1e-3)
+    assert report["area_um2"] <= 400.0
+
+
+# A load column between the input transistors costs 2.5 um and breaks the budget.
+@pytest.mark.parametrize("order,expected", [
+    (["R3", "R1", "Q4", "Q5", "Q1", "Q2", "Q3", "R2"], 34.56),
+    (["Q4", "Q5", "Q1", "Q2", "Q3", "R1", "R2", "R3"], 34.56),
+    (["R3", "R1", "Q4", "Q5", "Q1", "R2", "Q2", "Q3"], 36.0)])
+def test_or3_order_against_the_budget(order, expected):
+    _, width = row.floorplan(order, jt_or3_1.DEVICES)
+    assert width == pytest.approx(expected)
+    assert (width <= OR3_BUDGET + 1e-9) == (expected < 35.04)
+
+
+def test_or3_row_without_a_device_fails():
+    with pytest.raises(row.RowError):
+        row.floorplan([label for label in jt_or3_1.ROW if label != "R3"], jt_or3_1.DEVICES)
+
+
+def test_or3_pins(or3):
+    cell, _ = or3
+    expected = {"A": "INPUT", "B": "INPUT", "C": "INPUT", "Y": "OUTPUT", "YN": "OUTPUT"}
+    for net, direction in expected.items():
+        assert cell.pins[net]["direction"] == direction
+        (layer, x0, _, x1, _), = cell.pins[net]["shapes"]
+        assert layer == "Metal2"
+        assert tech.on_grid((x0 + x1) / 2, tech.WIDTH_GRID)
+    for net in ("VBB", "VCS"):
+        (layer, x0, y0, x1, y1), = cell.pins[net]["shapes"]
+        track = tech.TRACKS[net]
+        assert cell.pins[net]["direction"] == "INPUT"
+        assert (layer, x0, x1) == ("Metal3", 0, cell.width)
+        assert (y0, y1) == pytest.approx((track.y0, track.y1))
+    assert "VMB" not in cell.pins
+    assert set(cell.pins) == set(expected) | {"VBB", "VCS", "VCC", "VEE"}
+
+
+def test_or3_bias_bases_drop_to_their_tracks(or3):
+    cell, _ = or3
+    xs, _ = jt_or3_1.floorplan()
+    via2 = db.Region(cell.top.begin_shapes_rec(cell.index("Via2")))
+    for label, net in (("Q4", "VBB"), ("Q5", "VCS")):
+        x, y = xs[label] + row.BASE_X, tech.TRACKS[net].centre
+        assert not via2.interacting(um((x - 0.05, y - 0.05, x + 0.05, y + 0.05))).is_empty(), label
+
+
+def test_or3_layout_matches_its_schematic():
+    found = equation12.instances(OR3_SCHEMATIC, "jt_or3_1")
+    npns = {name: (nets[:3], int(parameters["nx"])) for name, (nets, model, parameters) in found.items()
+            if model == "npn13g2"}
+    assert npns == {label: ([device.collector, device.base, device.emitter], device.nx)
+                    for label, device in jt_or3_1.TRANSISTORS.items()}
+    resistors = {name: (set(nets[:2]), parameters["l"]) for name, (nets, model, parameters) in found.items()
+                 if model == "rppd"}
+    assert resistors == {label: ({device.low, device.high}, device.length)
+                         for label, device in jt_or3_1.RESISTORS.items()}
