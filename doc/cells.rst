@@ -296,9 +296,38 @@ holds, and the VEE figure is about 1.0 to 1.1 % per mV, which the rail script mu
 jt_or3_1
 --------
 
-The OR/NOR is a one-level LCML gate with its own VCS current source and single-ended
-inputs compared with VBB. It is the gate with the least headroom, so the supply floor is
-judged on it.
+The OR/NOR is the one-level gate that section IV.B calls conventional LCML. The inputs
+A, B and C (Q1 to Q3) are compared with VBB (Q4) over a VCS current source (Q5 on 2.5 kOhm
+of rppd), and the loads are 3 kOhm of rppd from VCC. A high input steers the current into
+YN, so Y = A | B | C and YN is its complement. It is the gate with the least headroom, so
+the supply floor is judged on it (``doc/supply.rst``).
+
+==========  ===========  ===============================
+Pin         Direction    Level
+==========  ===========  ===============================
+A, B, C     input        LCML, VCC - 0.30 V to VCC
+Y, YN       output       LCML
+VBB, VCS    bias input   from jt_ref_1 on their tracks
+==========  ===========  ===============================
+
+The figures below were printed by ``signoff sim signoff/jatrace.toml or3 --corner C`` on
+the extracted cell, with VBB and VCS from the extracted jt_ref_1. Y and YN drive the input
+pair of an extracted jt_vtb_1 (about 7 to 9 fF each by its Liberty) and 5 fF of wire each.
+The inputs are driven with 30 ps linear LCML edges, one input at a time with the other two
+low, and the delay runs from the input crossing VCC - 0.15 V to the crossing of Y and YN.
+Swing and current cover 1.8 and 2.1 V and -40 and 125 C.
+
+======  ==========  ==========  ===========  ============
+Corner  Swing       Current     Delay, rise  Delay, fall
+======  ==========  ==========  ===========  ============
+tt      282-289 mV  97-104 uA   35 ps        51 ps
+ss      280-285 mV  88-95 uA    41 ps        69 ps
+ff      287-292 mV  108-116 uA  29 ps        39 ps
+======  ==========  ==========  ===========  ============
+
+The falling input is the slow edge at every corner, and ``or3_delay`` misses its 60 ps at
+ss. On that edge YN rises through its 3 kOhm load, and YN carries the collectors of all
+three inputs. A run that removes two of them has not been made.
 
 The layout has five npn13G2 and three rppd resistors and is 34.56 um wide (391.9 um2). The
 row is R3, R1, Q4, Q5, Q1, Q2, Q3, R2. The reference transistor Q4 stands beside its load

@@ -73,6 +73,28 @@ These figures are not gated. No row of the specification reads a ``supply.`` fig
 The gated equation (2) figure is ``headroom_eq2``, taken from the extracted counter once
 jt_cnt4_1 exists.
 
+OR/NOR
+------
+
+jt_or3_1 is the gate with the least headroom, because its inputs are single-ended against
+VBB and equation (2) keeps the V1/2 term. The ``supply`` bench holds one copy with its
+inputs low, so the VBB transistor conducts, and one with A high, and takes Vbe of the
+conducting input and of the VCS current source from the extracted cell.
+
+=====================  =========  ==========  ========  ==========  ======
+Run                    Vbe,input  Vbe,source  VRE       Vs,min      Floor
+                                                        single      margin
+=====================  =========  ==========  ========  ==========  ======
+tt                     792.3 mV   791.9 mV    244.4 mV  1.579 V     221 mV
+ss                     697.6 mV   697.8 mV    252.7 mV  1.398 V     402 mV
+ff                     850.4 mV   849.9 mV    242.5 mV  1.693 V     107 mV
+ss, -40 C              857.8 mV   857.7 mV    235.4 mV  1.701 V     99 mV
+=====================  =========  ==========  ========  ==========  ======
+
+The rows are ``supply.or3_*`` from the same runs as the flip-flop's. In the cold case the
+gate needs 1.701 V against the 1.708 V that the flip-flop's figures gave with the clock at
+a fixed 1.10 V, and it keeps 99 mV of margin to the 1.8 V floor.
+
 VEE-traced buffer
 -----------------
 
