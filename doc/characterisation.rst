@@ -130,3 +130,34 @@ give. A corner takes 39 runs: 36 table points, one capacitance run and two stati
 the three corners on the 8-core machine, so about 5 min are to be expected on two cores. ``tests/test_characterise.py`` runs the kind
 on an ideal buffer (1 kOhm into the load) and checks every delay against RC ln 2 and every
 transition against RC ln 4.
+
+Gates
+-----
+
+A cell of kind ``gate`` is combinational with several inputs, each single-ended or a
+complementary pair. Its description lists them in ``inputs`` and gives in ``side`` the
+level of every other input while one input switches. For jt_or3_1 the others are low::
+
+    kind = "gate"
+    inputs = ["A", "B", "C"]
+    side = {A = {B = false, C = false}, B = {A = false, C = false}, C = {A = false, B = false}}
+
+The characteriser checks ``side`` against the output functions. Under its side state every
+output must follow the input, and no other side state may make it follow. The arcs carry
+no ``when``, and signoff takes a delay without one as that of the slowest side state, so a
+gate whose input steers the outputs in more than one side state (an XOR, for example) is
+refused. The timing_sense of each arc comes from the function, so jt_or3_1 has
+positive_unate arcs to Y and negative_unate arcs to YN.
+
+Each output gets one ``combinational`` timing group and one internal_power group from every
+input. A table point takes one run per input, with a rising and then a falling edge of that
+input, watched as for the buffer, while sources hold the other inputs at their side levels.
+The capacitance of each input is taken in its own side state. Leakage is taken with every
+input low and with each input high alone (``!A&!B&!C``, ``A&!B&!C`` and so on), and each
+static run must leave the outputs beyond their ``levels`` as the functions give.
+
+The grid of jt_or3_1 covers the 10 to 240 ps edges of LCML gates and loads of 5 to 40 fF
+(one jt_vtb_1 input of 8 fF and its wire), and the reference point is 120 ps and 10 fF. A
+corner takes 115 runs: 108 table points, three capacitance runs and four static states.
+``tests/test_characterise.py`` runs the kind on the schematic of jt_or3_1, with VBB and VCS
+from sources, on a 2 by 2 grid.

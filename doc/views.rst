@@ -48,6 +48,8 @@ The writer never fills in a value. It stops with an error on:
   no arc or no internal power for one of its arcs,
 * a table whose shape differs from its indices, or an index that is empty or does not
   rise strictly,
+* a second arc of the same type, or a second internal_power group, from the same pin of
+  an output, since arcs carry no ``when``,
 * a pin without a direction, or an input without a capacitance,
 * a value that is not a finite number, a name that is not a pin of the cell, or a key the
   writer does not know.
@@ -62,7 +64,8 @@ The committed ``verilog/CELL.v`` is a generated file. The behavioural model with
 timing is kept in ``verilog/src/CELL.v``, and the writer copies its module unchanged and
 adds ``timescale 1ns/1ps`` and a ``specify`` block. An edge arc becomes
 ``(posedge CLK => (Q : 1'bx)) = (rise, fall);`` and a combinational arc becomes
-``(A => Y) = (rise, fall);``.
+``(A => Y) = (rise, fall);``. An output with arcs from several inputs, as in a gate, gets
+one path from each.
 
 Every delay is the ``cell_rise`` and ``cell_fall`` entry of the typical corner at one grid
 point, given as positions in index_1 and index_2 counted from 0. ``make`` passes the

@@ -203,8 +203,8 @@ def output_points(missing=None):
 
 
 def test_buffer_output_tables():
-    pin = characterise.output_pin(output_points(), [0.01, 0.03], [0.005, 0.01], "Y", "A", "A", "combinational",
-                                  "positive_unate")
+    pin = characterise.output_pin({"A": output_points()}, [0.01, 0.03], [0.005, 0.01], "Y", "A", "combinational",
+                                  {"A": "positive_unate"})
     arc = pin["timing"][0]
     assert (pin["function"], arc["related_pin"], arc["timing_type"], arc["timing_sense"]) == \
         ("A", "A", "combinational", "positive_unate")
@@ -214,8 +214,8 @@ def test_buffer_output_tables():
 
 def test_buffer_output_with_a_missing_point_fails():
     with pytest.raises(CharacterisationError, match="missing"):
-        characterise.output_pin(output_points(missing=(0.03, 0.005)), [0.01, 0.03], [0.005, 0.01], "Y", "A", "A",
-                                "combinational", "positive_unate")
+        characterise.output_pin({"A": output_points(missing=(0.03, 0.005))}, [0.01, 0.03], [0.005, 0.01], "Y", "A",
+                                "combinational", {"A": "positive_unate"})
 
 
 # DESCRIPTIONS OF BUFFERS
@@ -256,6 +256,127 @@ def test_buffer_output_function_must_follow_the_input(tmp_path):
     description = described(tmp_path, VTB_TEXT.replace('function = "!A"', 'function = "!AN"'))
     with pytest.raises(CharacterisationError, match="buffer"):
         characterise.buffer_senses(description)
+
+
+# FUNCTIONS
+@pytest.mark.parametrize("function,levels,value", [
+    ("A|B|C", {"A": 0, "B": 0, "C": 0}, 0), ("A|B|C", {"A": 0, "B": 1, "C": 0}, 1),
+    ("!(A|B|C)", {"A": 0, "B": 0, "C": 0}, 1), ("!(A|B|C)", {"A": 0, "B": 0, "C": 1}, 0),
+    ("(A+B)'", {"A": 0, "B": 0}, 1), ("A*!B", {"A": 1, "B": 0}, 1), ("A|1", {"A": 0}, 1), ("A&0", {"A": 1}, 0)])
+def test_function_values(function, levels, value):
+    assert characterise.function_value(function, levels) == value
+
+
+def test_function_operators_bind_in_liberty_order():
+    # XOR before AND before OR: read the other way, each of these would give 1.
+    assert characterise.function_value("A^B&C", {"A": 1, "B": 0, "C": 0}) == 0
+    assert characterise.function_value("A&B^C", {"A": 0, "B": 1, "C": 1}) == 0
+    assert characterise.function_value("!A&B|C", {"A": 1, "B": 1, "C": 0}) == 0
+    assert characterise.function_value("A|B&C", {"A": 1, "B": 0, "C": 0}) == 1
+
+
+@pytest.mark.parametrize("function", ["A|", "A B", "A|D", "(A|B", "A)|B", "A%B", "", "!"])
+def test_garbled_functions_fail(function):
+    with pytest.raises(CharacterisationError):
+        characterise.function_value(function, {"A": 1, "B": 0})
+
+
+# DESCRIPTIONS OF GATES
+OR3 = {"name": "jt_or3_1", "ports": "A B C Y YN VBB VCS VCC VEE",
+       "levels": {"A": ["vdd - 0.3", "vdd"], "B": ["vdd - 0.3", "vdd"], "C": ["vdd - 0.3", "vdd"],
+                  "Y": ["vdd - 0.2", "vdd - 0.1"], "YN": ["vdd - 0.2", "vdd - 0.1"]},
+       "bias": {"VBB": "vdd - 0.15", "VCS": "vcs"}}
+OR3_TEXT = (ROOT / "cells" / "jt_or3_1.toml").read_text()
+OR3_SENSES = {"Y": "positive_unate", "YN": "negative_unate"}
+
+
+def test_or3_description():
+    description = characterise.describe(ROOT, OR3)
+    assert description["kind"] == "gate" and description["inputs"] == ["A", "B", "C"]
+    assert description["side"] == {"A": {"B": False, "C": False}, "B": {"A": False, "C": False},
+                                   "C": {"A": False, "B": False}}
+    assert characterise.gate_senses(description) == dict.fromkeys("ABC", OR3_SENSES)
+    assert description["transition_ps"][0] <= 10 and description["transition_ps"][-1] >= 240
+    assert description["load_ff"][0] <= 5 and description["load_ff"][-1] >= 40
+    assert len(description["transition_ps"]) == len(description["load_ff"]) == 6
+
+
+def test_gate_static_states():
+    assert characterise.gate_states(["A", "B", "C"]) == [
+        {"A": False, "B": False, "C": False}, {"A": True, "B": False, "C": False},
+        {"A": False, "B": True, "C": False}, {"A": False, "B": False, "C": True}]
+
+
+@pytest.mark.parametrize("edit", [
+    ('inputs = ["A", "B", "C"]', 'inputs = ["A", "B", "D"]'),
+    ('inputs = ["A", "B", "C"]', 'inputs = ["A", "B", "Y"]'),
+    ('inputs = ["A", "B", "C"]', 'inputs = ["A", "B", "B", "C"]'),
+    ('inputs = ["A", "B", "C"]', 'inputs = "A"'),
+    ('inputs = ["A", "B", "C"]', 'inputs = ["A", "B"]'),
+    ('side = {A = {B = false, C = false}, ', 'side = {A = {B = false}, '),
+    (', C = {A = false, B = false}}', '}'),
+    ('side = {A = {B = false, C = false}, ', 'side = {A = {B = false, C = false, D = false}, '),
+    ('side = {A = {B = false, C = false}, ', 'side = {A = {B = 0, C = false}, '),
+    (', C = {A = false, B = false}}', ', C = {A = false, B = false}, D = {A = false}}'),
+    ('side = {A = {B = false, C = false}, B = {A = false, C = false}, C = {A = false, B = false}}', '')])
+def test_incomplete_gate_description_fails(tmp_path, edit):
+    text = OR3_TEXT.replace(*edit)
+    assert text != OR3_TEXT
+    with pytest.raises(CharacterisationError):
+        described(tmp_path, text, OR3)
+
+
+@pytest.mark.parametrize("edit,reason", [
+    (('side = {A = {B = false, C = false}, ', 'side = {A = {B = true, C = false}, '), "does not follow"),
+    (('side = {A = {B = false, C = false}, ', 'side = {A = {B = false, C = true}, '), "does not follow"),
+    (('function = "A|B|C"', 'function = "A^B^C"'), "also follows"),
+    (('function = "A|B|C"', 'function = "A|B"'), "also follows"),
+    (('function = "A|B|C"', 'function = "1"'), "does not follow"),
+    (('function = "!(A|B|C)"', 'function = "!(A|B|D)"'), "names D")])
+def test_gate_functions_must_fit_the_side_states(tmp_path, edit, reason):
+    text = OR3_TEXT.replace(*edit)
+    assert text != OR3_TEXT
+    description = described(tmp_path, text, OR3)
+    with pytest.raises(CharacterisationError, match=reason):
+        characterise.gate_senses(description)
+
+
+def test_gate_senses_follow_the_functions(tmp_path):
+    text = OR3_TEXT.replace('function = "A|B|C"', 'function = "!A&!B&!C"').replace(
+        'function = "!(A|B|C)"', 'function = "(A\'&B\'&C\')\'"')
+    senses = characterise.gate_senses(described(tmp_path, text, OR3))
+    assert senses == dict.fromkeys("ABC", {"Y": "negative_unate", "YN": "positive_unate"})
+
+
+# GATE EDGES
+def test_gate_edges_follow_the_senses_from_the_functions():
+    senses = characterise.gate_senses(characterise.describe(ROOT, OR3))["B"]
+    wave = buffer_wave()
+    wave["v(b)"] = wave.pop("v(a)")
+    found = characterise.measure(wave, "B", (1.7, 2.0), STARTS, ["Y", "YN"], 2.0, 0.9e-9, senses)
+    assert found["Y_rise"] == pytest.approx(60e-12, abs=1e-15)
+    assert found["YN_fall"] == pytest.approx(130e-12, abs=1e-15)
+
+
+def test_gate_output_against_its_sense_fails():
+    # Y and YN swapped, as a NOR output wired to the OR pin would be.
+    senses = characterise.gate_senses(characterise.describe(ROOT, OR3))["B"]
+    wave = buffer_wave()
+    wave["v(b)"] = wave.pop("v(a)")
+    wave["v(y)"], wave["v(yn)"] = wave["v(yn)"], wave["v(y)"]
+    with pytest.raises(CharacterisationError, match="against"):
+        characterise.measure(wave, "B", (1.7, 2.0), STARTS, ["Y", "YN"], 2.0, 0.9e-9, senses)
+
+
+def test_gate_output_tables_from_each_input():
+    points = output_points()
+    doubled = {key: {name: 2 * value for name, value in point.items()} for key, point in points.items()}
+    arcs = {"A": points, "B": doubled}
+    pin = characterise.output_pin(arcs, [0.01, 0.03], [0.005, 0.01], "Y", "A|B", "combinational",
+                                  {"A": "positive_unate", "B": "positive_unate"})
+    assert [arc["related_pin"] for arc in pin["timing"]] == ["A", "B"]
+    assert [group["related_pin"] for group in pin["internal_power"]] == ["A", "B"]
+    assert pin["timing"][1]["cell_rise"][1][0] == pytest.approx(2 * pin["timing"][0]["cell_rise"][1][0])
 
 
 # BIAS AND FIXTURE
@@ -394,3 +515,74 @@ params = {{vddl = 1.2, vcs = 1.04}}
 
 def cell_reference(text):
     return tomllib.loads(text)["reference"]
+
+
+# OR/NOR ON ITS SCHEMATIC
+def or3_project(folder, transitions, loads):
+    """A project holding jt_or3_1 as its schematic, with VBB and VCS from sources at the tt corner."""
+    for name in ("cells", "signoff", "build/extracted", "build/layout"):
+        (folder / name).mkdir(parents=True, exist_ok=True)
+    text = OR3_TEXT.replace("transition_ps = [10, 30, 60, 120, 180, 240]", f"transition_ps = {transitions}")
+    text = text.replace("load_ff = [5, 10, 15, 20, 30, 40]", f"load_ff = {loads}").replace("reference = [3, 1]",
+                                                                                             "reference = [1, 1]")
+    assert text.count(str(transitions)) == text.count(str(loads)) == 1 and "[1, 1]" in text
+    (folder / "cells" / "jt_or3_1.toml").write_text(text)
+    shutil.copy(ROOT / "cells" / "jt_or3_1.spice", folder / "build" / "extracted" / "jt_or3_1.spice")
+    (folder / "build" / "layout" / "jt_or3_1.json").write_text('{"area_um2": 400.0}')
+    levels = ", ".join(f'{pin} = ["{low}", "{high}"]' for pin, (low, high) in OR3["levels"].items())
+    (folder / "signoff" / "jatrace.toml").write_text(f"""
+[library]
+cells = ["jt_or3_1"]
+
+[[cell]]
+name = "jt_or3_1"
+ports = "{OR3['ports']}"
+levels = {{{levels}}}
+bias = {{VBB = "vdd - 0.15", VCS = "vcs"}}
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 2.0
+temp = 25
+params = {{vddl = 1.2, vcs = 1.04}}
+""")
+    return characterise.read_config(folder / "signoff" / "jatrace.toml")
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+def test_or3_schematic_has_every_arc(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "INDEX_POINTS", 2)
+    config = or3_project(tmp_path, [30, 120], [5, 20])
+    cell = characterise.characterise(config, "jt_or3_1", "tt", tmp_path / "build" / "char")
+
+    # Each input switches with the other two held low
+    runs = tmp_path / "build" / "char" / "jt_or3_1" / "tt"
+    for pin in "abc":
+        deck = next(runs.glob(f"arc_{pin}_*/arc_*.sp")).read_text().splitlines()
+        assert sum(line.startswith(f"v{pin} {pin} 0 pwl(") for line in deck) == 1
+        assert sorted(line for line in deck if line.startswith(("va ", "vb ", "vc ")) and "pwl" not in line) == \
+            [f"v{other} {other} 0 1.700000" for other in "abc" if other != pin]
+
+    for pin, sense in OR3_SENSES.items():
+        model = cell["pins"][pin]
+        assert [arc["related_pin"] for arc in model["timing"]] == ["A", "B", "C"]
+        assert [group["related_pin"] for group in model["internal_power"]] == ["A", "B", "C"]
+        for arc in model["timing"]:
+            assert (arc["timing_type"], arc["timing_sense"]) == ("combinational", sense)
+            for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                assert len(arc[table]) == 2 and all(len(row) == 2 and min(row) > 0 for row in arc[table]), table
+    for pin in "ABC":
+        assert cell["pins"][pin]["capacitance"] > 0
+    assert [state["when"] for state in cell["leakage"]] == ["!A&!B&!C", "A&!B&!C", "!A&B&!C", "!A&!B&C"]
+
+    # The tail current is the same whichever side takes it.
+    values = [state["value"] for state in cell["leakage"]]
+    assert max(values) == pytest.approx(min(values), rel=0.02)
+
+    # Liberty and the timed Verilog model take the gate as it is
+    text = liberty.write(characterise.library(config, "tt", [cell]))
+    (tmp_path / "jatrace_tt.lib").write_text(text)
+    model = verilog.write("jt_or3_1", tmp_path / "jatrace_tt.lib", ROOT / "verilog" / "src" / "jt_or3_1.v", (1, 1))
+    assert [line.split(")")[0].strip(" (") for line in model.splitlines() if "=>" in line] == \
+        [f"{related} => {output}" for output in ("Y", "YN") for related in "ABC"]

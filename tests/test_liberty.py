@@ -145,6 +145,61 @@ def test_number_text(value, text):
     assert float(text) == pytest.approx(value, rel=5e-6, abs=1e-12)
 
 
+# GATES
+GATE = json.loads((CASES / "or3_model.json").read_text())
+
+
+def gate_model():
+    return copy.deepcopy(GATE)
+
+
+@pytest.mark.parametrize("name,sense", [("Y", "positive_unate"), ("YN", "negative_unate")])
+def test_gate_output_has_an_arc_from_each_input(name, sense):
+    pin = parse_liberty(liberty.write(gate_model())).get_group("cell", "jt_or3_1").get_group("pin", name)
+    wanted = GATE["cells"][0]["pins"][name]
+    arcs, groups = pin.get_groups("timing"), pin.get_groups("internal_power")
+    assert [text_of(arc["related_pin"]) for arc in arcs] == [text_of(group["related_pin"]) for group in groups] == \
+        ["A", "B", "C"]
+    assert [(arc["timing_type"], arc["timing_sense"]) for arc in arcs] == [("combinational", sense)] * 3
+    for arc, model_arc in zip(arcs, wanted["timing"]):
+        for table in ARC_TABLES:
+            assert close(arc.get_group(table).get_array("values").tolist(), model_arc[table]), table
+    for group, model_group in zip(groups, wanted["internal_power"]):
+        for table in POWER_TABLES:
+            assert close(group.get_group(table).get_array("values").tolist(), model_group[table]), table
+
+
+def test_gate_leakage_states_read_back():
+    cell = parse_liberty(liberty.write(gate_model())).get_group("cell", "jt_or3_1")
+    assert [text_of(group["when"]) for group in cell.get_groups("leakage_power")] == \
+        ["!A&!B&!C", "A&!B&!C", "!A&B&!C", "!A&!B&C"]
+
+
+def second_arc(library):
+    pin = library["cells"][0]["pins"]["YN"]
+    pin["timing"].append(copy.deepcopy(pin["timing"][1]))
+
+
+def second_power_group(library):
+    pin = library["cells"][0]["pins"]["Y"]
+    pin["internal_power"].append(copy.deepcopy(pin["internal_power"][0]))
+
+
+@pytest.mark.parametrize("fault", [second_arc, second_power_group])
+def test_gate_arc_given_twice_fails(fault):
+    library = gate_model()
+    fault(library)
+    with pytest.raises(LibertyError, match="second"):
+        liberty.write(library)
+
+
+def test_gate_without_the_arc_from_one_input_fails():
+    library = gate_model()
+    del library["cells"][0]["pins"]["Y"]["internal_power"][2]
+    with pytest.raises(LibertyError, match="from C"):
+        liberty.write(library)
+
+
 # FAULTS
 def pins(library):
     return library["cells"][0]["pins"]
@@ -348,30 +403,54 @@ def complaints(text):
     return [line for line in text.splitlines() if re.search(r"(?i)\b(warning|error)\b", line)]
 
 
-def test_opensta_reads_without_warning(tmp_path, library_text):
+def opensta_report(folder, text, cell):
+    """What OpenSTA prints on reading the library and reporting the cell, with no warning or error."""
     if shutil.which("sta") is None:
         pytest.skip("OpenSTA (sta) is not on PATH")
-    (tmp_path / "jatrace_tt.lib").write_text(library_text)
-    (tmp_path / "read.tcl").write_text("read_liberty jatrace_tt.lib\n"
-                                       'puts "CELLS [llength [get_lib_cells */*]]"\n'
-                                       "report_lib_cell jatrace_tt/jt_tff_1\n")
-    done = subprocess.run(["sta", "-no_init", "-exit", "read.tcl"], cwd=tmp_path, capture_output=True,
+    (folder / "jatrace_tt.lib").write_text(text)
+    (folder / "read.tcl").write_text("read_liberty jatrace_tt.lib\n"
+                                     'puts "CELLS [llength [get_lib_cells */*]]"\n'
+                                     f"report_lib_cell jatrace_tt/{cell}\n")
+    done = subprocess.run(["sta", "-no_init", "-exit", "read.tcl"], cwd=folder, capture_output=True,
                           text=True, stdin=subprocess.DEVNULL, timeout=120)
     output = done.stdout + done.stderr
     assert done.returncode == 0, output
     assert "CELLS 1" in output, output
     assert complaints(output) == []
-    assert re.search(r"CLK -> Q\s+Reg Clk to Q", output), output
+    return output
 
 
-def test_yosys_reads_without_warning(tmp_path, library_text):
+def yosys_report(folder, text):
+    """What Yosys prints on reading the library and listing its pins, with no warning or error."""
     if shutil.which("yosys") is None:
         pytest.skip("Yosys is not on PATH")
-    (tmp_path / "jatrace_tt.lib").write_text(library_text)
-    done = subprocess.run(["yosys", "-p", "read_liberty -lib jatrace_tt.lib; select -list =*"], cwd=tmp_path,
+    (folder / "jatrace_tt.lib").write_text(text)
+    done = subprocess.run(["yosys", "-p", "read_liberty -lib jatrace_tt.lib; select -list =*"], cwd=folder,
                           capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=120)
     output = done.stdout + done.stderr
     assert done.returncode == 0, output
     assert "Imported 1 cell types" in output, output
-    assert {"jt_tff_1/CLK", "jt_tff_1/CLKN", "jt_tff_1/Q", "jt_tff_1/QN"} <= set(output.split())
     assert complaints(output) == []
+    return output
+
+
+def test_opensta_reads_without_warning(tmp_path, library_text):
+    output = opensta_report(tmp_path, library_text, "jt_tff_1")
+    assert re.search(r"CLK -> Q\s+Reg Clk to Q", output), output
+
+
+def test_opensta_reads_the_gate_without_warning(tmp_path):
+    output = opensta_report(tmp_path, liberty.write(gate_model()), "jt_or3_1")
+    for pin, edges in (("Y", r"\^ -> \^\s+v -> v"), ("YN", r"\^ -> v\s+v -> \^")):
+        for related in "ABC":
+            assert re.search(rf"{related} -> {pin}\s+combinational\s+{edges}", output), output
+
+
+def test_yosys_reads_without_warning(tmp_path, library_text):
+    output = yosys_report(tmp_path, library_text)
+    assert {"jt_tff_1/CLK", "jt_tff_1/CLKN", "jt_tff_1/Q", "jt_tff_1/QN"} <= set(output.split())
+
+
+def test_yosys_reads_the_gate_without_warning(tmp_path):
+    output = yosys_report(tmp_path, liberty.write(gate_model()))
+    assert {f"jt_or3_1/{pin}" for pin in ("A", "B", "C", "Y", "YN")} <= set(output.split())

@@ -220,3 +220,77 @@ def test_simulated_edges_follow_the_tables(tmp_path):
     assert [edge[:2] for edge in after_start] == [edge[:2] for edge in wanted], run.stdout
     for (_, _, time), (_, _, wanted_time) in zip(after_start, wanted):
         assert abs(time - wanted_time) <= 0.001, run.stdout
+
+
+# GATES
+GATE_SOURCE = ROOT / "verilog" / "src" / "jt_or3_1.v"
+GATE_PATH = re.compile(r"\((\w+) => (\w+)\) = \(([\d.]+), ([\d.]+)\);")
+
+
+def gate_model():
+    """The OR/NOR with the tables of B scaled by 1.5 and those of C by 2, so that no two inputs agree."""
+    library = json.loads((CASES / "or3_model.json").read_text())
+    for pin in ("Y", "YN"):
+        for arc in library["cells"][0]["pins"][pin]["timing"]:
+            factor = {"A": 1, "B": 1.5, "C": 2}[arc["related_pin"]]
+            for table in ("cell_rise", "cell_fall"):
+                arc[table] = [[value * factor for value in row] for row in arc[table]]
+    return library
+
+
+def gate_arc(library, output, related):
+    return next(arc for arc in library["cells"][0]["pins"][output]["timing"] if arc["related_pin"] == related)
+
+
+@pytest.mark.parametrize("point", [(1, 1), (2, 0)])
+def test_gate_has_one_path_per_input(tmp_path, point):
+    library = gate_model()
+    text = verilog.write("jt_or3_1", lib_file(tmp_path, library), GATE_SOURCE, point)
+    found = [(related, output, float(rise), float(fall)) for related, output, rise, fall in GATE_PATH.findall(text)]
+    assert [(related, output) for related, output, _, _ in found] == \
+        [(related, output) for output in ("Y", "YN") for related in "ABC"]
+    row, column = point
+    for related, output, rise, fall in found:
+        tables = gate_arc(library, output, related)
+        assert rise == pytest.approx(tables["cell_rise"][row][column], rel=1e-5)
+        assert fall == pytest.approx(tables["cell_fall"][row][column], rel=1e-5)
+
+
+GATE_BENCH = """`timescale 1ns/1ps
+module bench;
+  reg A = 1'b0, B = 1'b0, C = 1'b0;
+  wire Y, YN;
+  jt_or3_1 gate (.A(A), .B(B), .C(C), .Y(Y), .YN(YN));
+  always @(Y) $display("Y %b %0.4f", Y, $realtime);
+  always @(YN) $display("YN %b %0.4f", YN, $realtime);
+  initial begin
+    #2 B = 1'b1;
+    #2 B = 1'b0;
+    #2 $finish;
+  end
+endmodule
+"""
+
+
+def test_gate_simulated_edges_follow_the_tables_of_their_input(tmp_path):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.skip("Icarus Verilog (iverilog, vvp) is not on PATH")
+    library = gate_model()
+    (tmp_path / "jt_or3_1.v").write_text(verilog.write("jt_or3_1", lib_file(tmp_path, library), GATE_SOURCE, (1, 1)))
+    (tmp_path / "bench.v").write_text(GATE_BENCH)
+    compiled = subprocess.run(["iverilog", "-gspecify", "-o", "bench.vvp", "jt_or3_1.v", "bench.v"], cwd=tmp_path,
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0 and not compiled.stderr.strip(), compiled.stderr
+    run = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    printed = re.findall(r"^(YN?) ([01x]) ([\d.]+)$", run.stdout, re.M)
+    edges = sorted(((name, level, float(time)) for name, level, time in printed if float(time) > 1),
+                   key=lambda edge: edge[2])
+
+    y, yn = gate_arc(library, "Y", "B"), gate_arc(library, "YN", "B")
+    wanted = sorted([("Y", "1", 2 + y["cell_rise"][1][1]), ("YN", "0", 2 + yn["cell_fall"][1][1]),
+                     ("Y", "0", 4 + y["cell_fall"][1][1]), ("YN", "1", 4 + yn["cell_rise"][1][1])],
+                    key=lambda edge: edge[2])
+    assert [edge[:2] for edge in edges] == [edge[:2] for edge in wanted], run.stdout
+    for (_, _, time), (_, _, wanted_time) in zip(edges, wanted):
+        assert abs(time - wanted_time) <= 0.001, run.stdout

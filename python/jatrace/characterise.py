@@ -3,10 +3,12 @@
 import argparse
 import ast
 import dataclasses
+import itertools
 import json
 import math
 import operator
 import os
+import re
 import sys
 import tomllib
 from collections.abc import Callable
@@ -25,6 +27,7 @@ STATIC = 10e-9              # static runs for leakage
 ENERGY_LEAD = 0.1e-9        # energy window starts this long before an edge
 SETTLED_SHARE = 0.005
 PULSE_RANGE = (0.0, 400e-12)
+INDEX_POINTS = 5            # least points of each table index
 
 KIT_FILES = [("cornerMOSlv.lib", "mos"), ("cornerMOShv.lib", "mos"), ("cornerRES.lib", "res"),
              ("cornerCAP.lib", "cap"), ("cornerHBT.lib", "hbt"), ("cornerDIO.lib", "dio")]
@@ -136,8 +139,72 @@ def header(corner):
     return "\n".join(lines)
 
 
+# FUNCTIONS
+FUNCTION_OPERATORS = [("|+", operator.or_), ("&*", operator.and_), ("^", operator.xor)]   # loosest first
+
+
+def function_value(text, levels):
+    """0 or 1 of a Liberty function at {pin: high}.
+
+    Inversion (! before, ' after) binds first, then ^, then & and *, then | and +, as Liberty has
+    it. A space as AND is not read.
+    """
+    tokens = re.findall(r"[A-Za-z_]\w*|\S", str(text))
+    position = 0
+
+    def fail(reason):
+        raise CharacterisationError(f"function {text!r}: {reason}")
+
+    def take():
+        nonlocal position
+        if position == len(tokens):
+            fail("it ends early")
+        position += 1
+        return tokens[position - 1]
+
+    def following():
+        return tokens[position] if position < len(tokens) else None
+
+    def operand():
+        token = take()
+        if token == "!":
+            return 1 - operand()
+        if token == "(":
+            value = loosest(0)
+            if take() != ")":
+                fail("a parenthesis is not closed")
+        elif token in ("0", "1"):
+            value = int(token)
+        elif re.fullmatch(r"[A-Za-z_]\w*", token):
+            if token not in levels:
+                fail(f"it names {token}, which is not among {', '.join(levels)}")
+            value = int(bool(levels[token]))
+        else:
+            fail(f"{token!r} stands where a pin or a parenthesis belongs")
+        while following() == "'":
+            take()
+            value = 1 - value
+        return value
+
+    def loosest(depth):
+        if depth == len(FUNCTION_OPERATORS):
+            return operand()
+        symbols, combine = FUNCTION_OPERATORS[depth]
+        value = loosest(depth + 1)
+        while following() is not None and following() in symbols:
+            take()
+            value = combine(value, loosest(depth + 1))
+        return value
+
+    value = loosest(0)
+    if position != len(tokens):
+        fail(f"{tokens[position]!r} follows a whole expression")
+    return value
+
+
 # DESCRIPTIONS
-KIND_KEYS = {"toggle": ("clock", "swing", "state_nets", "ff"), "buffer": ("input",)}   # related pin first
+KIND_KEYS = {"toggle": ("clock", "swing", "state_nets", "ff"), "buffer": ("input",),
+             "gate": ("inputs", "side")}                                                # related pins first
 
 
 def describe(root, cell):
@@ -157,8 +224,8 @@ def describe(root, cell):
             raise CharacterisationError(f"{path} has no {key}, which a {description['kind']} cell needs")
     for key in ("transition_ps", "load_ff"):
         index = description[key]
-        if len(index) < 5 or any(b <= a for a, b in zip(index, index[1:])) or index[0] <= 0:
-            raise CharacterisationError(f"{path}: {key} must hold at least 5 rising positive values")
+        if len(index) < INDEX_POINTS or any(b <= a for a, b in zip(index, index[1:])) or index[0] <= 0:
+            raise CharacterisationError(f"{path}: {key} must hold at least {INDEX_POINTS} rising positive values")
     for pin, spec in description["pins"].items():
         if spec.get("direction") not in ("input", "output"):
             raise CharacterisationError(f"{path}: pin {pin} has no direction")
@@ -166,9 +233,12 @@ def describe(root, cell):
             raise CharacterisationError(f"{cell['name']}: input {pin} has no levels in the signoff configuration")
         if spec["direction"] == "output" and not spec.get("function"):
             raise CharacterisationError(f"{path}: output {pin} has no function")
-    related = description[KIND_KEYS[description["kind"]][0]]
-    if description["pins"].get(related, {}).get("direction") != "input":
-        raise CharacterisationError(f"{path}: {related} is not an input pin")
+    if description["kind"] == "gate":
+        check_gate(path, description)
+    else:
+        related = description[KIND_KEYS[description["kind"]][0]]
+        if description["pins"].get(related, {}).get("direction") != "input":
+            raise CharacterisationError(f"{path}: {related} is not an input pin")
     reference = description["reference"]
     if (len(reference) != 2 or not 0 <= reference[0] < len(description["transition_ps"])
             or not 0 <= reference[1] < len(description["load_ff"])):
@@ -178,6 +248,32 @@ def describe(root, cell):
     if missing:
         raise CharacterisationError(f"{cell['name']}: {' '.join(missing)} not among the ports {' '.join(ports)}")
     return description | {"cell": cell, "path": path}
+
+
+def check_gate(path, description):
+    """Refuse a gate whose inputs or side states do not fit its pins."""
+    pins, inputs, side = description["pins"], description["inputs"], description["side"]
+    if (not isinstance(inputs, list) or len(inputs) < 2 or len(set(inputs)) != len(inputs)
+            or not all(isinstance(pin, str) for pin in inputs)):
+        raise CharacterisationError(f"{path}: inputs must name two or more different pins")
+    for pin in inputs:
+        if pins.get(pin, {}).get("direction") != "input":
+            raise CharacterisationError(f"{path}: {pin} is not an input pin")
+    complements = {pins[pin].get("complement") for pin in inputs}
+    loose = [pin for pin, spec in pins.items()
+             if spec["direction"] == "input" and pin not in inputs and pin not in complements]
+    if loose:
+        raise CharacterisationError(f"{path}: input {' '.join(loose)} is neither in inputs nor the complement of one")
+    if not isinstance(side, dict) or set(side) != set(inputs):
+        raise CharacterisationError(f"{path}: side must give the side state of each of {', '.join(inputs)} "
+                                    f"and of nothing else, and it gives {', '.join(side) or 'none'}")
+    for pin in inputs:
+        others = [other for other in inputs if other != pin]
+        state = side[pin]
+        if (not isinstance(state, dict) or set(state) != set(others)
+                or not all(isinstance(level, bool) for level in state.values())):
+            raise CharacterisationError(f"{path}: the side state of {pin} must set each of {', '.join(others)} "
+                                        f"to true or false, and it is {state}")
 
 
 # WAVEFORM MEASURES
@@ -385,10 +481,10 @@ def measure(wave, related, levels, starts, outputs, vdd, window=PHASE, senses=No
     return result
 
 
-def switching(context, name, related, points, starts, load, window=PHASE, senses=None):
-    """One arc run: the related pair driven through points, all outputs loaded alike."""
+def switching(context, name, related, points, starts, load, window=PHASE, senses=None, held=()):
+    """One arc run: the related pair driven through points, the held sources beside it, all outputs loaded alike."""
     vectors = [f"v({related.lower()})", *(f"v({pin.lower()})" for pin in context.outputs), "i(vvcc)"]
-    wave = context.run(name, context.deck(name, pair_sources(context, related, points),
+    wave = context.run(name, context.deck(name, [*pair_sources(context, related, points), *held],
                                           wave_control(points[-1][0], vectors), load), vectors)
     try:
         return measure(wave, related, context.level(related), starts, context.outputs, context.values["vdd"],
@@ -397,7 +493,7 @@ def switching(context, name, related, points, starts, load, window=PHASE, senses
         raise CharacterisationError(f"{name}: {error}") from None
 
 
-def input_capacitance(context, pin, slew):
+def input_capacitance(context, pin, slew, held=()):
     """Charge over swing of an input and its complement, which moves the other way."""
     edge = ramp(slew)
     first = SETTLE
@@ -406,8 +502,8 @@ def input_capacitance(context, pin, slew):
     complement = context.description["pins"][pin].get("complement")
     pins = [pin, *([complement] if complement else [])]
     vectors = [f"i(v{name.lower()})" for name in pins]
-    name = f"capacitance_{slew * 1e12:g}ps"
-    wave = context.run(name, context.deck(name, pair_sources(context, pin, points),
+    name = f"capacitance_{pin.lower()}_{slew * 1e12:g}ps"
+    wave = context.run(name, context.deck(name, [*pair_sources(context, pin, points), *held],
                                           wave_control(points[-1][0], vectors), 0.0), vectors)
     result = {}
     for each in pins:
@@ -419,18 +515,23 @@ def input_capacitance(context, pin, slew):
     return result
 
 
-def output_pin(points, index_1, index_2, pin, function, related, timing_type, sense):
-    """Liberty model of an output with one arc and its internal power, from the grid points."""
-    tables = {key: [[value * 1e9 for value in row] for row in grid(points, index_1, index_2, field)]
-              for key, field in (("cell_rise", f"{pin}_rise"), ("cell_fall", f"{pin}_fall"),
-                                 ("rise_transition", f"{pin}_rise_slew"),
-                                 ("fall_transition", f"{pin}_fall_slew"))}
-    energies = {key: [[value * 1e12 for value in row] for row in grid(points, index_1, index_2, field)]
-                for key, field in (("rise_power", f"{pin}_rise_energy"), ("fall_power", f"{pin}_fall_energy"))}
-    return {"direction": "output", "function": function,
-            "timing": [{"related_pin": related, "timing_type": timing_type, "timing_sense": sense,
-                        "index_1": index_1, "index_2": index_2, **tables}],
-            "internal_power": [{"related_pin": related, "index_1": index_1, "index_2": index_2, **energies}]}
+def output_pin(arcs, index_1, index_2, pin, function, timing_type, senses):
+    """Liberty model of an output with an arc and its internal power from each related input.
+
+    arcs holds the grid points of each related input, and senses its timing_sense.
+    """
+    model = {"direction": "output", "function": function, "timing": [], "internal_power": []}
+    for related, points in arcs.items():
+        tables = {key: [[value * 1e9 for value in row] for row in grid(points, index_1, index_2, field)]
+                  for key, field in (("cell_rise", f"{pin}_rise"), ("cell_fall", f"{pin}_fall"),
+                                     ("rise_transition", f"{pin}_rise_slew"),
+                                     ("fall_transition", f"{pin}_fall_slew"))}
+        energies = {key: [[value * 1e12 for value in row] for row in grid(points, index_1, index_2, field)]
+                    for key, field in (("rise_power", f"{pin}_rise_energy"), ("fall_power", f"{pin}_fall_energy"))}
+        model["timing"].append({"related_pin": related, "timing_type": timing_type, "timing_sense": senses[related],
+                                "index_1": index_1, "index_2": index_2, **tables})
+        model["internal_power"].append({"related_pin": related, "index_1": index_1, "index_2": index_2, **energies})
+    return model
 
 
 # KINDS
@@ -438,11 +539,12 @@ def output_pin(points, index_1, index_2, pin, function, related, timing_type, se
 class Kind:
     """What sets one kind of cell apart: its arcs and the runs and attributes of its own."""
 
-    related: str                # input pair that every arc starts from
+    related: list               # inputs that arcs start from, each with its complement
     timing_type: str
-    senses: dict                # timing_sense of each output
-    arc: Callable               # (slew, load) to the figures of one grid point
+    senses: dict                # timing_sense of each output, by related input
+    arc: Callable               # (related, slew, load) to the figures of one grid point
     runs: dict                  # further runs by name, each called without arguments
+    held: Callable = lambda related: []     # sources of the other inputs while related switches
     pins: Callable = lambda found: {}
     cell: Callable = lambda found: {}
 
@@ -536,8 +638,9 @@ def leakage(context):
 def toggle(context, reference_slew):
     description = context.description
     clock = description["clock"]
-    return Kind(related=clock, timing_type="rising_edge", senses=dict.fromkeys(context.outputs, "non_unate"),
-                arc=lambda slew, load: toggle_arcs(context, slew, load),
+    return Kind(related=[clock], timing_type="rising_edge",
+                senses={output: {clock: "non_unate"} for output in context.outputs},
+                arc=lambda related, slew, load: toggle_arcs(context, slew, load),
                 runs={"width_high": lambda: pulse_width(context, reference_slew, True),
                       "width_low": lambda: pulse_width(context, reference_slew, False),
                       "leakage": lambda: leakage(context)},
@@ -546,8 +649,8 @@ def toggle(context, reference_slew):
                 cell=lambda found: {"ff": description["ff"]})
 
 
-# BUFFER
-def buffer_arcs(context, slew, load, senses):
+# COMBINATIONAL CELLS
+def combinational_arcs(context, related, slew, load, senses, held=()):
     """A rising and then a falling input edge, each watched until a phase and a ramp after its 50 % point."""
     # The speed-up capacitors leave a tail of about 20 mV that settles over nanoseconds, so the swing
     # and the slew depend on where the window ends. It ends where signoff's re-simulation ends.
@@ -556,9 +659,8 @@ def buffer_arcs(context, slew, load, senses):
     first, second = SETTLE, SETTLE + window
     points = [(0.0, 0.0), (first, 0.0), (first + edge, 1.0), (second, 1.0), (second + edge, 0.0),
               (second + window, 0.0)]
-    name = f"arc_{slew * 1e12:g}ps_{load * 1e15:g}ff"
-    return switching(context, name, context.description["input"], points, [(first, 1), (second, -1)], load,
-                     window, senses)
+    name = f"arc_{related.lower()}_{slew * 1e12:g}ps_{load * 1e15:g}ff"
+    return switching(context, name, related, points, [(first, 1), (second, -1)], load, window, senses, held)
 
 
 def state_condition(levels):
@@ -572,31 +674,47 @@ def output_state(value, levels):
     return 1 if value >= high else 0 if value <= low else None
 
 
-def input_states(context, senses):
-    """Static supply power from VCC with the input pair held either way."""
-    pin = context.description["input"]
-    complement = context.description["pins"][pin].get("complement")
-    states = []
-    for high in (True, False):
-        levels = {pin: high, **({complement: not high} if complement else {})}
-        sources = [f"v{each.lower()} {each.lower()} 0 {context.level(each)[int(level)]:.6f}"
-                   for each, level in levels.items()]
-        name = f"static_{pin.lower()}{int(high)}"
+def with_complements(context, state):
+    """{pin: high} of the inputs in state and of their complements, which are held the other way."""
+    levels = {}
+    for pin, high in state.items():
+        levels[pin] = high
+        complement = context.description["pins"][pin].get("complement")
+        if complement:
+            levels[complement] = not high
+    return levels
+
+
+def held_sources(context, levels):
+    return [f"v{pin.lower()} {pin.lower()} 0 {context.level(pin)[int(high)]:.6f}" for pin, high in levels.items()]
+
+
+def input_states(context, states):
+    """Static supply power from VCC in each input state, {pin: high} of the inputs that functions name.
+
+    Each run must leave every output beyond its levels on the side that its function gives.
+    """
+    results = []
+    for state in states:
+        levels = with_complements(context, state)
+        name = "static_" + "_".join(f"{pin.lower()}{int(high)}" for pin, high in state.items())
         vectors = ["i(vvcc)", *(f"v({output.lower()})" for output in context.outputs)]
-        wave = context.run(name, context.deck(name, sources, wave_control(STATIC, vectors), 0.0), vectors)
+        wave = context.run(name, context.deck(name, held_sources(context, levels), wave_control(STATIC, vectors), 0.0),
+                           vectors)
         supply = -wave["i(vvcc)"]
         late, early = supply[-1], np.interp(STATIC * 0.7, wave["time"], supply)
         bench.settled(late, early, SETTLED_SHARE * late, f"{name}: the supply current")
         for output in context.outputs:
-            wanted = int(high == (UNATE[senses[output]] > 0))
+            wanted = function_value(context.description["pins"][output]["function"], state)
             value = wave[f"v({output.lower()})"][-1]
             if output_state(value, context.level(output)) != wanted:
                 raise CharacterisationError(f"{name}: {output} is at {value:.4f} V, which is not {wanted} "
                                             f"by its levels")
-        states.append({"when": state_condition(levels), "value": late * context.values["vdd"] * 1e9})
-    return states
+        results.append({"when": state_condition(levels), "value": late * context.values["vdd"] * 1e9})
+    return results
 
 
+# BUFFER
 def buffer_senses(description):
     """timing_sense of each output of a buffer, from its function."""
     pin = description["input"]
@@ -614,12 +732,67 @@ def buffer_senses(description):
 def buffer(context, reference_slew):
     pin = context.description["input"]
     senses = buffer_senses(context.description)
-    return Kind(related=pin, timing_type="combinational", senses=senses,
-                arc=lambda slew, load: buffer_arcs(context, slew, load, senses),
-                runs={"leakage": lambda: input_states(context, senses)})
+    return Kind(related=[pin], timing_type="combinational",
+                senses={output: {pin: sense} for output, sense in senses.items()},
+                arc=lambda related, slew, load: combinational_arcs(context, related, slew, load, senses),
+                runs={"leakage": lambda: input_states(context, [{pin: True}, {pin: False}])})
 
 
-KINDS = {"toggle": toggle, "buffer": buffer}
+# GATE
+def gate_senses(description):
+    """{input: {output: timing_sense}} of a gate, from the functions, with each side state checked.
+
+    Under its side state every output must follow the input, and no other side state may make it
+    follow, because the arcs carry no when and are timed in that one state.
+    """
+    inputs, side = description["inputs"], description["side"]
+    name = description["cell"]["name"]
+    senses = {pin: {} for pin in inputs}
+    for output, spec in description["pins"].items():
+        if spec["direction"] != "output":
+            continue
+        function = spec["function"]
+        for pin in inputs:
+            others = [other for other in inputs if other != pin]
+            following = []
+            for levels in itertools.product((False, True), repeat=len(others)):
+                state = dict(zip(others, levels))
+                low, high = (function_value(function, state | {pin: level}) for level in (False, True))
+                if low != high:
+                    following.append((state, high))
+            if side[pin] not in [state for state, _ in following]:
+                raise CharacterisationError(f"{name}: {output} = {function} does not follow {pin} when "
+                                            f"{state_condition(side[pin])}")
+            if len(following) > 1:
+                extra = next(state for state, _ in following if state != side[pin])
+                raise CharacterisationError(f"{name}: {output} = {function} also follows {pin} when "
+                                            f"{state_condition(extra)}, and a gate's arcs are timed in one side state")
+            senses[pin][output] = "positive_unate" if following[0][1] else "negative_unate"
+    return senses
+
+
+def gate_states(inputs):
+    """Every input low, then each input high alone."""
+    return [dict.fromkeys(inputs, False), *({other: other == pin for other in inputs} for pin in inputs)]
+
+
+def gate(context, reference_slew):
+    description = context.description
+    inputs = description["inputs"]
+    senses = gate_senses(description)
+
+    def held(related):
+        return held_sources(context, with_complements(context, description["side"][related]))
+
+    return Kind(related=inputs, timing_type="combinational",
+                senses={output: {pin: senses[pin][output] for pin in inputs} for output in context.outputs},
+                arc=lambda related, slew, load: combinational_arcs(context, related, slew, load, senses[related],
+                                                                   held(related)),
+                runs={"leakage": lambda: input_states(context, gate_states(inputs))},
+                held=held)
+
+
+KINDS = {"toggle": toggle, "buffer": buffer, "gate": gate}
 
 
 # CELL MODELS
@@ -637,14 +810,20 @@ def characterise(config, name, corner_name, folder, pool=bench.parallel):
     loads = [value * 1e-15 for value in description["load_ff"]]
     reference_slew = slews[description["reference"][0]]
     kind = KINDS[description["kind"]](context, reference_slew)
-    points = [(slew, load) for slew in slews for load in loads]
-    calls = [lambda slew=slew, load=load: kind.arc(slew, load) for slew, load in points]
-    calls.append(lambda: input_capacitance(context, kind.related, reference_slew))
+    points = [(related, slew, load) for related in kind.related for slew in slews for load in loads]
+    calls = [lambda related=related, slew=slew, load=load: kind.arc(related, slew, load)
+             for related, slew, load in points]
+    calls += [lambda related=related: input_capacitance(context, related, reference_slew, kind.held(related))
+              for related in kind.related]
     calls += list(kind.runs.values())
     results = pool(calls)
-    arcs = {(slew * 1e9, load * 1e12): value for (slew, load), value in zip(points, results)}
-    capacitance = results[len(points)]
-    found = dict(zip(kind.runs, results[len(points) + 1:]))
+    arcs = {related: {} for related in kind.related}
+    for (related, slew, load), value in zip(points, results):
+        arcs[related][slew * 1e9, load * 1e12] = value
+    capacitance = {}
+    for measured in results[len(points):len(points) + len(kind.related)]:
+        capacitance |= measured
+    found = dict(zip(kind.runs, results[len(points) + len(kind.related):]))
 
     index_1 = [slew * 1e9 for slew in slews]
     index_2 = [load * 1e12 for load in loads]
@@ -652,11 +831,11 @@ def characterise(config, name, corner_name, folder, pool=bench.parallel):
     pins = {}
     for pin, spec in description["pins"].items():
         if spec["direction"] == "output":
-            pins[pin] = output_pin(arcs, index_1, index_2, pin, spec["function"], kind.related, kind.timing_type,
-                                   kind.senses[pin])
+            pins[pin] = output_pin(arcs, index_1, index_2, pin, spec["function"], kind.timing_type, kind.senses[pin])
             continue
         if pin not in capacitance:
-            raise CharacterisationError(f"{name}: input {pin} is neither {kind.related} nor its complement")
+            raise CharacterisationError(f"{name}: input {pin} is neither one of {', '.join(kind.related)} "
+                                        f"nor a complement")
         pins[pin] = {"direction": "input", "capacitance": capacitance[pin] * 1e12}
         if spec.get("complement"):
             pins[pin]["complementary"] = spec["complement"]

@@ -182,6 +182,8 @@ def _check_cell(cell):
             kind = _choice(_need(arc, "timing_type", arc_at), DELAY_TYPES, f"{arc_at}.timing_type")
             sense = _choice(_need(arc, "timing_sense", arc_at), SENSES, f"{arc_at}.timing_sense")
             index_1, index_2, tables = _tables(arc, ARC_TABLES, arc_at)
+            if any((earlier["related_pin"], earlier["timing_type"]) == (related, kind) for earlier in entry["timing"]):
+                raise LibertyError(f"{arc_at}: a second {kind} arc from {related}, and arcs carry no when here")
             entry["timing"].append({"related_pin": related, "timing_type": kind, "timing_sense": sense,
                                     "index_1": index_1, "index_2": index_2, **tables})
 
@@ -191,6 +193,8 @@ def _check_cell(cell):
             _known(group, POWER_KEYS, group_at)
             related = _choice(_need(group, "related_pin", group_at), set(pins), f"{group_at}.related_pin")
             index_1, index_2, tables = _tables(group, POWER_TABLES, group_at)
+            if any(earlier["related_pin"] == related for earlier in entry["internal_power"]):
+                raise LibertyError(f"{group_at}: a second internal_power group from {related}")
             entry["internal_power"].append({"related_pin": related, "index_1": index_1, "index_2": index_2,
                                             **tables})
 
