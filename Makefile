@@ -4,7 +4,7 @@ export PDK_ROOT
 export PYTHONPATH := $(CURDIR)/python
 
 CELLS := jt_tff_1 jt_vtb_1 jt_tff_1_pair jt_ref_1 jt_or3_1
-LIBRARY_CELLS := jt_tff_1 jt_vtb_1
+LIBRARY_CELLS := jt_tff_1 jt_vtb_1 jt_or3_1
 CORNERS := tt ss ff
 CONFIG := signoff/jatrace.toml
 
