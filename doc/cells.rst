@@ -18,13 +18,13 @@ jt_ref_1           reference generator                                          
 jt_vtb_1           VEE-traced buffer, clock driver     A, AN (LCML in), Y, YN (VTB levels)   VCS, VMB    CML block
 jt_tff_1           LSG master-slave toggle flip-flop   CLK, CLKN (VTB levels), Q, QN (LCML)              CML block
 jt_or3_1           LCML 3-input OR/NOR                 A, B, C (single-ended), Y, YN         VBB, VCS    CML block
-jt_cml2cmos_1      CML-to-CMOS converter, CML side     A, AN (LCML), P, N (currents)         VCS         CML block
+jt_cml2cmos_1      CML-to-CMOS converter, CML side     A, AN (VTB levels), P, N (currents)               CML block
 jt_cml2cmos_out_1  CML-to-CMOS converter, output cell  P, N, Y (CMOS)                                    CoreSite row cell
 jt_cnt4_1          tiled 4-bit counter                 A, B, C (hits), P0 to P3, N0 to N3                CML block (array)
 =================  ==================================  ====================================  ==========  ===================
 
 Every CML cell has the power pins VCC and VEE. jt_cml2cmos_out_1 has VDD and VSS only.
-jt_tff_1, jt_vtb_1 and jt_ref_1 are built so far. jt_vtb_1 takes its mirror bias from VMB,
+jt_tff_1, jt_vtb_1, jt_ref_1 and jt_cml2cmos_1 are built so far. jt_vtb_1 takes its mirror bias from VMB,
 and its benches still take VCS from a source. The supply levels and equation (2) are
 in ``doc/supply.rst``.
 
@@ -303,8 +303,13 @@ judged on it.
 Converter pair
 --------------
 
-jt_cml2cmos_1 sits on the CML pitch. A VTB stage shifts its LCML input to VTB levels and
-an LSG pair on its own emitter resistor steers a current between P and N.
+jt_cml2cmos_1 sits on the CML pitch. It is an LSG pair (Q1, Q2) on its own 2.5 kOhm rppd
+emitter resistor RE (4.55 um), driven at VTB levels, so the transistor whose base is at VCS
+is also the 100 uA current source, as in the clock pairs of jt_tff_1. There is no tail and
+no follower, and the cell uses none of the bias tracks. P and N are the collectors, which
+take the current from the loads in jt_cml2cmos_out_1. VCC is the frame's rail and feeds no
+device, which signoff's LVS accepts (3 devices and 6 ports match).
+
 jt_cml2cmos_out_1 is a CoreSite cell 3.78 um high, with VDD and VSS where sg13g2_stdcell
 has them. It loads P and N from VDD and turns their difference into a rail-to-rail
 output Y with a differential stage and an output inverter.
@@ -322,6 +327,37 @@ low   stays at VDD    takes current   low
 The joint ``cml2cmos`` bench, which runs both cells together, fails unless Y follows A.
 Each cell matching its own logic view is not enough, because two consistent inversions
 would give Y = NOT A, and the register would read 15 minus the count.
+
+In jt_cml2cmos_1 the base of Q1 is A and its collector is N, and Q2 has AN and P, so
+P = A and N = NOT A in its Verilog model. signoff's logic check drives A and AN at VTB
+levels below the corner's ``vcs``, with 2.5 kOhm from the corner's ``vddl`` on P and on N
+in its fixture in place of the output cell, and the extracted cell agrees with the model at
+tt, ss and ff. Until the cell is characterised, ``verilog/jt_cml2cmos_1.v`` is a copy of
+``verilog/src/jt_cml2cmos_1.v``, because the logic check needs a Verilog view.
+
+The headroom was checked on the schematic with A and AN at VCS and VCS - 0.23 V and ideal
+2.5 kOhm loads from VDD. VCC made no difference between 1.8 and 2.1 V, as it feeds no
+device. The current covers VDD of 1.08 and 1.32 V, and the lowest collector is the one
+that takes the current at VDD = 1.08 V. The corners are the kit's ``hbt`` and ``res``
+corners of the same name.
+
+======  ======  ======  ==============  ================  ===========  ===========
+Corner  Temp    VCS     Current         Lowest collector  VCS - 0.4 V  Largest Vce
+======  ======  ======  ==============  ================  ===========  ===========
+ff      -40 C   1.10 V  112.7-112.8 uA  0.798 V           0.70 V       1.07 V
+tt      25 C    1.04 V  100.8-100.9 uA  0.828 V           0.64 V       1.07 V
+ss      125 C   0.95 V  92.1-92.2 uA    0.850 V           0.55 V       1.07 V
+======  ======  ======  ==============  ================  ===========  ===========
+
+With the process corners exchanged (ss at -40 C with VCS = 1.10 V, ff at 125 C with
+VCS = 0.95 V) the current was 90.5 to 90.6 uA and 116.7 to 116.8 uA. The largest Vce is
+that of the off transistor at VDD = 1.32 V. The transistor that is on has its base-collector
+junction forward biased by up to 0.3 V at -40 C, far below where it conducts.
+
+The layout is 14.4 um wide (163.3 um2, against a budget of 170 um2) and puts RE, Q1 and Q2
+in a row, with a substrate tie beside RE. Each transistor's base and collector pins share
+the Metal2 column to its right, the input pin below the output pin (A and N at
+x = 7.2 um, AN and P at x = 12.96 um).
 
 jt_cnt4_1
 ---------

@@ -29,7 +29,7 @@ Each gate switches 100 µA, set by VRE = 0.25 V on an rppd emitter resistor of 2
 | jt_ref_1 | reference generator | VCS, VBB, VMB (outputs) | layout, schematic, LEF, ref bench |
 | jt_vtb_1 | VEE-traced buffer, the clock driver; Y follows A | A, AN (LCML); Y, YN (VTB levels); VCS, VMB (bias) | layout, schematic, LEF, Liberty at tt, ss and ff, timed Verilog |
 | jt_or3_1 | LCML 3-input OR/NOR | A, B, C; Y, YN | planned |
-| jt_cml2cmos_1 | CML-to-CMOS converter, CML side | A, AN; P, N | planned |
+| jt_cml2cmos_1 | CML-to-CMOS converter, CML side | A, AN (VTB levels); P, N (currents) | layout, schematic, LEF, untimed Verilog |
 | jt_cml2cmos_out_1 | CML-to-CMOS converter, CoreSite output cell | P, N; Y | planned |
 | jt_cnt4_1 | tiled 4-bit counter | A, B, C; P0 to P3, N0 to N3 | planned |
 
@@ -40,10 +40,11 @@ Every CML cell is a LEF CLASS BLOCK 11.34 µm high and a multiple of 0.48 µm wi
 | jt_tff_1 | 83.52 µm | 947.1 µm² | 5.8 µm |
 | jt_vtb_1 | 57.6 µm | 653.2 µm² | 5.8 µm |
 | jt_ref_1 | 90.72 µm | 1028.8 µm² | 5.8 µm |
+| jt_cml2cmos_1 | 14.4 µm | 163.3 µm² | 5.8 µm |
 
 The area is the one that `make` reports and that `signoff run` prints as jt_tff_1.area_um2.
 
-A bit of the counter is a flip-flop, a VTB and a converter pair, plus a quarter of V0, the OR/NOR and the reference. With the cells as built and the budgets of those not built yet (jt_cml2cmos_1 170 µm², jt_or3_1 400 µm²), that is 947.1 + 653.2 + 170 + (653.2 + 400 + 1028.8) / 4 = 2290.8 µm² against the goal of 2400 µm². jt_vtb_1 is within its budget of 662 µm² since its bias branch moved into jt_ref_1.
+A bit of the counter is a flip-flop, a VTB and a converter pair, plus a quarter of V0, the OR/NOR and the reference. With the cells as built and the budget of jt_or3_1 (400 µm²), that is 947.1 + 653.2 + 163.3 + (653.2 + 400 + 1028.8) / 4 = 2284.1 µm² against the goal of 2400 µm². jt_vtb_1 is within its budget of 662 µm² since its bias branch moved into jt_ref_1.
 
 ## Build and check
 
