@@ -6,13 +6,13 @@ fixed in the plan without easing a requirement. Each row names the spec row, che
 test that covers the fix, and the last column says what covers it in the tree as it
 stands.
 
-jt_tff_1, jt_vtb_1 and jt_ref_1 are built, together with jt_tff_1_pair, two abutted
-flip-flops extracted with wire resistance as a trial. A full ``signoff run
-signoff/jatrace.toml`` passes lock, drc, lvs, pex, lef, original, logic, liberty, arcs,
-rebuilt and faults on these cells, with Liberty of jt_tff_1 and jt_vtb_1 at tt, ss and ff.
-jt_ref_1 drives VCS, VBB and the shared mirror bias VMB, and the benches ``ref``, ``vtb``,
-``tff`` and ``supply`` (``doc/supply.rst``) take their bias from it. Everything marked
-"planned" or "not built yet" comes later.
+jt_tff_1, jt_vtb_1, jt_ref_1, jt_or3_1 and jt_cml2cmos_1 are built, together with
+jt_tff_1_pair, two abutted flip-flops extracted with wire resistance as a trial. A full
+``signoff run signoff/jatrace.toml`` passes lock, drc, lvs, pex, lef, original, logic,
+liberty, arcs, rebuilt and faults on these cells, with Liberty of jt_tff_1, jt_vtb_1 and
+jt_or3_1 at tt, ss and ff. jt_ref_1 drives VCS, VBB and the shared mirror bias VMB, and
+the benches ``ref``, ``vtb``, ``tff``, ``or3`` and ``supply`` (``doc/supply.rst``) take
+their bias from it. Everything marked "planned" or "not built yet" comes later.
 
 First review
 ------------
