@@ -56,7 +56,8 @@ def static(corner, high_input):
     control = [f"tran 1p {SETTLE:.6e} 0 20p"]
     names = []
     # The measures are not named y or yn, which would hide the nodes of those names.
-    for name, expression in (("out", "v(y)"), ("out_n", "v(yn)"), ("supply", "i(vmeter)")):
+    for name, expression in (("out", "v(y)"), ("out_n", "v(yn)"), ("supply", "i(vmeter)"),
+                             ("emitters", "v(xdut.e)"), ("source", "v(xdut.e5)")):
         control += [f"meas tran {name} find {expression} at={SETTLE:.6e}",
                     f"meas tran {name}_early find {expression} at={SETTLE - SETTLE_CHECK:.6e}"]
         names += [name, f"{name}_early"]
@@ -112,7 +113,11 @@ def main():
     every = [delay for pair in edges for delay in pair]
     print(f"delay_ps = {bench.greatest(every) * 1e12:.2f}")
 
-    # Figures for information
+    # Figures for information. The largest Vce is that of the source Q5 or of an input pair
+    # transistor, whose collectors sit on Y and YN.
+    vce = [state["emitters"] - state["source"] for state in (low, *highs)]
+    vce += [max(state["y"], state["yn"]) - state["emitters"] for state in (low, *highs)]
+    print(f"vce_max_v = {bench.greatest(vce):.4f}")
     for pin, (rising, falling) in zip(INPUTS, edges):
         print(f"delay_{pin.lower()}_rise_ps = {rising * 1e12:.2f}")
         print(f"delay_{pin.lower()}_fall_ps = {falling * 1e12:.2f}")

@@ -329,6 +329,9 @@ ss. On that edge YN rises through its 3 kOhm load, and YN carries the collectors
 three inputs. At ss, a schematic copy of the gate in the same bench gave 57 ps on that edge,
 and 44 ps with Q2 and Q3 removed, so the two extra input collectors on YN cost about 14 ps.
 
+The largest Vce in the gate is 1.14 to 1.15 V at 2.1 V and 125 C, and about 1.0 V at
+-40 C, at every corner (``or3.vce_max_v``).
+
 The layout has five npn13G2 and three rppd resistors and is 34.56 um wide (391.9 um2). The
 row is R3, R1, Q4, Q5, Q1, Q2, Q3, R2. The reference transistor Q4 stands beside its load
 R1 and the inputs end at their load R2, so Y and YN reach no further than their own devices,
