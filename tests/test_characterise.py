@@ -586,3 +586,15 @@ def test_or3_schematic_has_every_arc(tmp_path, monkeypatch):
     model = verilog.write("jt_or3_1", tmp_path / "jatrace_tt.lib", ROOT / "verilog" / "src" / "jt_or3_1.v", (1, 1))
     assert [line.split(")")[0].strip(" (") for line in model.splitlines() if "=>" in line] == \
         [f"{related} => {output}" for output in ("Y", "YN") for related in "ABC"]
+
+
+# SUPPLY RAILS
+@pytest.mark.parametrize("ports, rails", [("A Y VCC VEE", ("VCC", "VEE")), ("P N Y VDD VSS", ("VDD", "VSS"))])
+def test_rails_of_bipolar_and_cmos_cells(ports, rails):
+    assert characterise.rails({"name": "cell", "ports": ports}) == rails
+
+
+@pytest.mark.parametrize("ports", ["A Y VCC VEE VDD VSS", "A Y", "P Y VDD VEE", "A Y VCC VSS"])
+def test_ambiguous_or_missing_rails_fail(ports):
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.rails({"name": "cell", "ports": ports})

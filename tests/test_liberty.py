@@ -59,7 +59,7 @@ def test_header(parsed):
     conditions = parsed.get_group("operating_conditions", "tt")
     assert (conditions["voltage"], conditions["temperature"]) == (2, 25)
     assert parsed["default_operating_conditions"] == "tt"
-    assert parsed.get_attributes("voltage_map") == [["VCC", 2], ["VEE", 0], ["VDD", 1.2]]
+    assert parsed.get_attributes("voltage_map") == [["VCC", 2], ["VEE", 0], ["VDD", 1.2], ["VSS", 0]]
 
 
 def test_thresholds(parsed):

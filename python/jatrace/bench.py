@@ -82,7 +82,7 @@ def parallel(calls):
 
 
 # SIGNOFF ENVIRONMENT
-NUMBERS = ("VDD", "VCS", "TEMP")
+NUMBERS = ("VDD", "VDDL", "VCS", "TEMP")
 
 
 def environment(bench_name, wanted):

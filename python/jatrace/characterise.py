@@ -342,7 +342,21 @@ def grid(points, index_1, index_2, key):
 
 
 # SIMULATION
-SUPPLIES = {"VCC": "{vdd}", "VEE": "0", "VDD": "{vddl}"}
+SUPPLIES = {"VCC": "{vdd}", "VEE": "0", "VDD": "{vddl}", "VSS": "0"}
+RAILS = {"VCC": ("VEE", "vdd"), "VDD": ("VSS", "vddl")}     # supply: its ground and its corner value
+
+
+def rails(cell):
+    """(supply, ground) of a cell: VCC and VEE for the bipolar cells, VDD and VSS for the CMOS ones."""
+    ports = cell["ports"].split()
+    found = [supply for supply in RAILS if supply in ports]
+    if len(found) != 1:
+        raise CharacterisationError(f"{cell['name']}: the ports name {' and '.join(found) or 'no supply'}, "
+                                    f"not one of {', '.join(RAILS)}")
+    supply = found[0]
+    if RAILS[supply][0] not in ports:
+        raise CharacterisationError(f"{cell['name']}: {supply} comes without {RAILS[supply][0]}")
+    return supply, RAILS[supply][0]
 
 
 def fixed_sources(cell, values):
@@ -381,6 +395,9 @@ class Context:
         self.header = header(corner)
         self.ports = self.cell["ports"].split()
         self.fixed = fixed_sources(self.cell, self.values)
+        self.supply, self.ground = rails(self.cell)
+        self.supply_current = f"i(v{self.supply.lower()})"
+        self.supply_volts = self.values[RAILS[self.supply][1]]
 
     def level(self, pin):
         if pin not in self.cell.get("levels", {}):
@@ -448,7 +465,7 @@ def wave_control(stop, vectors):
 UNATE = {"positive_unate": 1, "negative_unate": -1}
 
 
-def measure(wave, related, levels, starts, outputs, vdd, window=PHASE, senses=None):
+def measure(wave, related, levels, starts, outputs, vdd, window=PHASE, senses=None, supply_current="i(vvcc)"):
     """Delays, slews and energies of every output edge in a run.
 
     starts holds the start of each input ramp with its direction (1 rising, -1 falling), and each
@@ -457,7 +474,7 @@ def measure(wave, related, levels, starts, outputs, vdd, window=PHASE, senses=No
     """
     time = wave["time"]
     low, high = levels
-    supply = -wave["i(vvcc)"]
+    supply = -wave[supply_current]
     result = {}
     for start, direction in starts:
         reference = input_edge(time, wave[f"v({related.lower()})"], low, high, start - 1e-12, direction)
@@ -483,12 +500,12 @@ def measure(wave, related, levels, starts, outputs, vdd, window=PHASE, senses=No
 
 def switching(context, name, related, points, starts, load, window=PHASE, senses=None, held=()):
     """One arc run: the related pair driven through points, the held sources beside it, all outputs loaded alike."""
-    vectors = [f"v({related.lower()})", *(f"v({pin.lower()})" for pin in context.outputs), "i(vvcc)"]
+    vectors = [f"v({related.lower()})", *(f"v({pin.lower()})" for pin in context.outputs), context.supply_current]
     wave = context.run(name, context.deck(name, [*pair_sources(context, related, points), *held],
                                           wave_control(points[-1][0], vectors), load), vectors)
     try:
-        return measure(wave, related, context.level(related), starts, context.outputs, context.values["vdd"],
-                       window, senses)
+        return measure(wave, related, context.level(related), starts, context.outputs, context.supply_volts,
+                       window, senses, context.supply_current)
     except CharacterisationError as error:
         raise CharacterisationError(f"{name}: {error}") from None
 
@@ -619,10 +636,10 @@ def leakage(context):
             if complement:
                 sources.append(f"v{complement.lower()} {complement.lower()} 0 {low if clock_high else high:.6f}")
             name = f"static_{clock.lower()}{int(clock_high)}_{outputs[0].lower()}{int(q_high)}"
-            vectors = ["i(vvcc)", *(f"v({pin.lower()})" for pin in outputs)]
+            vectors = [context.supply_current, *(f"v({pin.lower()})" for pin in outputs)]
             wave = context.run(name, context.deck(name, sources, wave_control(STATIC, vectors), 0.0, nets),
                                vectors)
-            supply = -wave["i(vvcc)"]
+            supply = -wave[context.supply_current]
             late, early = supply[-1], np.interp(STATIC * 0.7, wave["time"], supply)
             bench.settled(late, early, SETTLED_SHARE * late, f"{name}: the supply current")
             true, other = wave[vectors[1]][-1], wave[vectors[2]][-1]
@@ -690,7 +707,7 @@ def held_sources(context, levels):
 
 
 def input_states(context, states):
-    """Static supply power from VCC in each input state, {pin: high} of the inputs that functions name.
+    """Static supply power in each input state, {pin: high} of the inputs that functions name.
 
     Each run must leave every output beyond its levels on the side that its function gives.
     """
@@ -698,10 +715,10 @@ def input_states(context, states):
     for state in states:
         levels = with_complements(context, state)
         name = "static_" + "_".join(f"{pin.lower()}{int(high)}" for pin, high in state.items())
-        vectors = ["i(vvcc)", *(f"v({output.lower()})" for output in context.outputs)]
+        vectors = [context.supply_current, *(f"v({output.lower()})" for output in context.outputs)]
         wave = context.run(name, context.deck(name, held_sources(context, levels), wave_control(STATIC, vectors), 0.0),
                            vectors)
-        supply = -wave["i(vvcc)"]
+        supply = -wave[context.supply_current]
         late, early = supply[-1], np.interp(STATIC * 0.7, wave["time"], supply)
         bench.settled(late, early, SETTLED_SHARE * late, f"{name}: the supply current")
         for output in context.outputs:
@@ -710,7 +727,7 @@ def input_states(context, states):
             if output_state(value, context.level(output)) != wanted:
                 raise CharacterisationError(f"{name}: {output} is at {value:.4f} V, which is not {wanted} "
                                             f"by its levels")
-        results.append({"when": state_condition(levels), "value": late * context.values["vdd"] * 1e9})
+        results.append({"when": state_condition(levels), "value": late * context.supply_volts * 1e9})
     return results
 
 
@@ -843,7 +860,7 @@ def characterise(config, name, corner_name, folder, pool=bench.parallel):
     area = json.loads(Path(config["root"], "build", "layout", f"{name}.json").read_text())["area_um2"]
     states = found["leakage"]
     return {"name": name, "area": area,
-            "power_pins": {"VCC": "primary_power", "VEE": "primary_ground"},
+            "power_pins": {context.supply: "primary_power", context.ground: "primary_ground"},
             **kind.cell(found), "pins": pins,
             "leakage": states, "cell_leakage": sum(state["value"] for state in states) / len(states)}
 

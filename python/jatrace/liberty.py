@@ -242,7 +242,7 @@ def check(library):
     names = [cell["name"] for cell in checked["cells"]]
     if len(set(names)) != len(names):
         raise LibertyError(f"library: a cell name is repeated in {names}")
-    voltages = {"VCC", "VEE", "VDD"}
+    voltages = {"VCC", "VEE", "VDD", "VSS"}
     for cell in checked["cells"]:
         for pin in cell["power_pins"]:
             if pin not in voltages:
@@ -332,6 +332,7 @@ def write(library):
     text.line(f"voltage_map (VCC, {number(corner['vdd'])}) ;")
     text.line("voltage_map (VEE, 0) ;")
     text.line(f"voltage_map (VDD, {number(corner['vddl'])}) ;")
+    text.line("voltage_map (VSS, 0) ;")
 
     # THRESHOLDS
     thresholds = model["thresholds"]
