@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PYTHONPATH := $(CURDIR)/python
 
-CELLS := jt_tff_1 jt_vtb_1 jt_tff_1_pair jt_ref_1
+CELLS := jt_tff_1 jt_vtb_1 jt_tff_1_pair jt_ref_1 jt_cml2cmos_out_1
 LIBRARY_CELLS := jt_tff_1 jt_vtb_1
 CORNERS := tt ss ff
 CONFIG := signoff/jatrace.toml

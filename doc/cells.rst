@@ -24,7 +24,7 @@ jt_cnt4_1          tiled 4-bit counter                 A, B, C (hits), P0 to P3,
 =================  ==================================  ====================================  ==========  ===================
 
 Every CML cell has the power pins VCC and VEE. jt_cml2cmos_out_1 has VDD and VSS only.
-jt_tff_1, jt_vtb_1 and jt_ref_1 are built so far. jt_vtb_1 takes its mirror bias from VMB,
+jt_tff_1, jt_vtb_1, jt_ref_1 and jt_cml2cmos_out_1 are built so far. jt_vtb_1 takes its mirror bias from VMB,
 and its benches still take VCS from a source. The supply levels and equation (2) are
 in ``doc/supply.rst``.
 
@@ -322,6 +322,80 @@ low   stays at VDD    takes current   low
 The joint ``cml2cmos`` bench, which runs both cells together, fails unless Y follows A.
 Each cell matching its own logic view is not enough, because two consistent inversions
 would give Y = NOT A, and the register would read 15 minus the count.
+
+jt_cml2cmos_out_1
+~~~~~~~~~~~~~~~~~
+
+The output cell loads P and N with RP and RN from VDD, so the collector that takes the
+current sits about 0.25 V under VDD while the other stays at VDD. An NMOS pair compares
+the two. M1 takes its gate from N and feeds the diode M3 of a PMOS mirror, and M2 takes
+its gate from P and works against the mirror output M4 at node X. With P above N, M2 pulls
+X down to the common source S, and the inverter M5 and M6 drives Y high.
+
+======  ===========================  ===========  ======================================
+Device  Kind                         Size (um)    Connection
+======  ===========================  ===========  ======================================
+RP, RN  rppd, 2.45 kOhm              0.5 x 4.5    VDD to P and VDD to N, in the n-well
+M1, M2  sg13_lv_nmos                 0.6 / 0.13   gates on N and P, sources on S
+RT      rhigh, 8.3 kOhm              0.5 x 2.7    S to VSS, the tail
+M3      sg13_lv_pmos                 0.3 / 0.13   diode on D, the drain of M1
+M4      sg13_lv_pmos                 0.53 / 0.13  mirrors D into X
+M5, M6  sg13_lv_pmos, sg13_lv_nmos   0.7, 0.35    output inverter from X to Y
+======  ===========================  ===========  ======================================
+
+The tail is a resistor, so the cell needs no bias branch. Its current rises with
+temperature, through the negative coefficient of rhigh and the falling Vgs of the pair,
+which helps at ss and 125 C where the devices are slowest. The edge through the mirror is
+the slower one, so M4 is 1.77 times M3, and that ratio balances the two delays and with
+them the duty cycle. X swings from just above S (0.2 to 0.47 V) up to nearly VDD, and the
+single inverter reaches both rails. Y high is lowest where S is highest, 27 mV under VDD
+at ff, 1.32 V and 125 C. Besides the current that the CML side pulls through the loads,
+the cell draws 13 to 74 uA from VDD.
+
+The figures below are from schematic runs. The bench drives P and N as jt_cml2cmos_1 does,
+with an npn13G2 pair on a 2.5 kOhm rppd whose bases swing 0.23 V under the corner's VCS
+(1.10, 1.04 and 0.95 V at -40, 25 and 125 C) with 30 ps edges. P and N carry 10 fF of wire
+each and Y carries 5 fF, about a D input of sg13g2_dfrbp_1 and its wire. The levels and
+the cell's own current are read at the end of a 4 ns hold in each state. A 1 GHz burst
+follows, and the delays (from the crossing of A and AN to Y at VDD/2) and the duty are
+taken on its eighth cycle.
+
+=======  ======  =====  =====  ===========  ========  ========  ========  =====
+Process  VDD     Temp   Y low  VDD - Y hi   Current   Rise      Fall      Duty
+=======  ======  =====  =====  ===========  ========  ========  ========  =====
+tt       1.20 V  25 C   0 mV   0.3 mV       31-33 uA  200 ps    174 ps    47 %
+tt       1.08 V  -40 C  0 mV   0 mV         18-21 uA  234 ps    199 ps    47 %
+tt       1.08 V  125 C  0.1 mV 0.6 mV       29-31 uA  202 ps    201 ps    50 %
+tt       1.32 V  -40 C  0 mV   0.4 mV       34-36 uA  195 ps    149 ps    45 %
+tt       1.32 V  125 C  0.3 mV 11.5 mV      51-52 uA  176 ps    164 ps    49 %
+ss       1.08 V  125 C  0 mV   0.1 mV       21-23 uA  252 ps    254 ps    50 %
+ss       1.08 V  -40 C  0 mV   0 mV         13-15 uA  291 ps    250 ps    46 %
+ss       1.32 V  -40 C  0 mV   0 mV         26-27 uA  234 ps    181 ps    45 %
+ss       1.32 V  125 C  0 mV   2.6 mV       38-39 uA  211 ps    202 ps    49 %
+ff       1.32 V  -40 C  0 mV   4.3 mV       48-49 uA  160 ps    122 ps    46 %
+ff       1.08 V  -40 C  0 mV   0 mV         27-30 uA  184 ps    159 ps    48 %
+ff       1.08 V  125 C  0.4 mV 3.2 mV       42-43 uA  162 ps    162 ps    50 %
+ff       1.32 V  125 C  1.7 mV 27 mV        69-74 uA  146 ps    135 ps    49 %
+=======  ======  =====  =====  ===========  ========  ========  ========  =====
+
+The first row of each process is the corner's own supply and temperature, where the
+delay, rate and duty rows are judged. The netlist that ``signoff extract`` writes gives 215,
+274 and 170 ps there in the same bench. At ss, 1.08 V and -40 C the rise delay is 291 ps
+in the schematic and 313 ps extracted, over the 300 ps of the delay row, which is not
+judged at that temperature. Steering 80 uA instead of 100 uA (a swing of about 0.2 V)
+adds up to 27 ps at ss and 125 C, and in those runs (the three corners, ss at -40 C and ff
+at 125 C) Y stays within 50 mV of both rails.
+
+The cell is 21 sites wide, 10.08 by 3.78 um (38.1 um2), a LEF CLASS CORE macro on CoreSite
+with SYMMETRY X Y. The rails, the n-well from 1.75 um, the p+ band of the PMOS row and
+both tap strips match sg13g2_stdcell at the sides, and the abutment check places the cell
+beside sg13g2_nand2_1, sg13g2_dfrbpq_1 and sg13g2_fill_1 in every flip. The resistors
+lie along the cell at the left, RT at the bottom and RP and RN above it. RP and RN share
+one SalBlock with 0.18 um of poly between them, and its top keeps 0.23 um from the tap
+strip that a flipped row above shares with this one (Sal.d). The MOS stand in two rows at
+the right, the inverter first and then the pair under the mirror, so that D and X run
+straight up in Metal1. P and N run in Metal2 from the pair's gates to the resistor heads,
+and those Metal2 pieces are the pins. Y is a 0.3 um wide Metal1 column.
 
 jt_cnt4_1
 ---------

@@ -189,3 +189,42 @@ def test_flip_flop_obstructs_all_three_tracks(flip_flop):
     obs = rects(text, "OBS")
     for track in tech.TRACKS.values():
         assert (region((0, track.y0, cell.width, track.y1)) - obs[track.layer]).is_empty()
+
+
+# ROW CELLS
+def row_cell():
+    metal = {"Metal1": region((0, -0.22, WIDTH, 0.22), (0, 3.56, WIDTH, 4.0), (1.0, 0.5, 1.3, 3.0))}
+    pins = {"VSS": {"use": "GROUND", "direction": "INOUT", "shapes": [("Metal1", 0, -0.22, WIDTH, 0.22)]},
+            "VDD": {"use": "POWER", "direction": "INOUT", "shapes": [("Metal1", 0, 3.56, WIDTH, 4.0)]},
+            "Y": {"use": "SIGNAL", "direction": "OUTPUT", "shapes": [("Metal1", 1.0, 0.5, 1.3, 3.0)]}}
+    return pins, metal
+
+
+def test_row_cell_header():
+    text = lef.abstract("cell", WIDTH, 3.78, *row_cell(), row=True)
+    assert "CLASS CORE ;" in text and "SITE CoreSite ;" in text and "SYMMETRY X Y ;" in text
+    assert "CLASS BLOCK" not in text and "SIZE 4.8 BY 3.78 ;" in text
+    assert (rects(text, "PIN VDD")["Metal1"] ^ region((0, 3.56, WIDTH, 4.0))).is_empty()
+
+
+@pytest.mark.parametrize("height", [tech.PITCH, 3.785, 3.775])
+def test_row_cell_off_the_row_height_fails(height):
+    with pytest.raises(lef.LefError):
+        lef.abstract("cell", WIDTH, height, *row_cell(), row=True)
+
+
+@pytest.mark.parametrize("shape", [("Metal1", 0, -0.225, WIDTH, 0.22), ("Metal1", 0, 3.56, WIDTH, 4.005)])
+def test_row_pin_past_its_rail_fails(shape):
+    pins, metal = row_cell()
+    pins["VDD"]["shapes"] = [shape]
+    metal["Metal1"] += region(shape[1:])
+    with pytest.raises(lef.LefError):
+        lef.abstract("cell", WIDTH, 3.78, pins, metal, row=True)
+
+
+def test_block_pin_below_its_edge_fails():
+    pins, metal = small_cell()
+    pins["VEE"]["shapes"] = [("Metal1", 0, -0.22, WIDTH, 1.0)]
+    metal["Metal1"] += region((0, -0.22, WIDTH, 1.0))
+    with pytest.raises(lef.LefError):
+        lef.abstract("cell", WIDTH, tech.PITCH, pins, metal)

@@ -150,3 +150,29 @@ def test_ntap_refused(layout, w, l):
 
 def test_ntap_at_the_limits(layout):
     assert pcells.ntap1(layout, "1u", "0.78u") is not None
+
+
+# NMOS
+def test_nmos_draws_no_well_or_implant(layout):
+    cell = pcells.nmos(layout, "0.6u", "0.13u")
+    assert shapes(cell, (1, 0)) == [pytest.approx((0, 0, 0.81, 0.6))]
+    assert shapes(cell, (31, 0)) == [] and shapes(cell, (14, 0)) == []
+    strips = shapes(cell, (8, 0))
+    assert [strip[0] for strip in strips] == pytest.approx([0.07, 0.58])
+
+
+def test_nmos_at_the_limits(layout):
+    assert pcells.nmos(layout, "0.15u", "0.13u") is not None
+
+
+@pytest.mark.parametrize("w,l,ng", [
+    ("0.145u", "0.13u", 1),
+    ("0.6u", "0.125u", 1),
+    ("0.155u", "0.13u", 1),
+    ("0.6u", "0.13u", 0),
+    ("0.6u", "0.13u", True),
+    ("0.6", "0.13u", 1),
+])
+def test_nmos_refused(layout, w, l, ng):
+    with pytest.raises(pcells.PCellError):
+        pcells.nmos(layout, w, l, ng=ng)

@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from jatrace import tech
-from jatrace.cells import GENERATORS
+from jatrace.cells import GENERATORS, ROW_CELLS
 
 BANDS = [tech.VEE_M1, tech.VEE_M5, tech.VCC_M1, tech.VCC_M5, tech.VCS_TRACK, tech.VBB_TRACK, tech.VMB_TRACK]
 
@@ -72,7 +72,7 @@ def test_unknown_layer_is_refused():
         tech.layer("Metal9")
 
 
-@pytest.fixture(scope="module", params=sorted(GENERATORS))
+@pytest.fixture(scope="module", params=sorted(set(GENERATORS) - set(ROW_CELLS)))
 def built(request):
     cell, _ = GENERATORS[request.param]()
     return cell

@@ -29,8 +29,8 @@ def main(argv=None):
         with open(os.path.join(args.out, "layout", f"{name}.json"), "w") as handle:
             json.dump(report, handle, indent=1)
             handle.write("\n")
-        print(f"{name}: {report['width_um']} um wide, {report['area_um2']} um2, "
-              f"npn13G2 pitch {report['npn_pitch_um']} um")
+        pitch = f", npn13G2 pitch {report['npn_pitch_um']} um" if "npn_pitch_um" in report else ""
+        print(f"{name}: {report['width_um']} um wide, {report['area_um2']} um2{pitch}")
     return 0
 
 

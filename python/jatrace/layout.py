@@ -14,6 +14,9 @@ def _dbu(value):
 
 
 class Cell:
+    height = tech.PITCH
+    row = False
+
     def __init__(self, name, width):
         if width <= 0 or not tech.on_grid(width, tech.WIDTH_GRID):
             raise ValueError(f"{name}: width {width} is not a multiple of {tech.WIDTH_GRID} um")
@@ -139,5 +142,6 @@ class Cell:
 
 def new_device(cell, kind, **params):
     makers = {"npn13G2": pcells.npn13g2, "rppd": pcells.rppd, "rhigh": pcells.rhigh,
-              "ptap1": pcells.ptap1, "ntap1": pcells.ntap1, "pmos": pcells.pmos, "cmim": pcells.cap_cmim}
+              "ptap1": pcells.ptap1, "ntap1": pcells.ntap1, "pmos": pcells.pmos, "nmos": pcells.nmos,
+              "cmim": pcells.cap_cmim}
     return makers[kind](cell.layout, **params)

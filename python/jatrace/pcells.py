@@ -22,9 +22,9 @@ PTAP_MIN = 0.78
 NTAP_MIN_W = 1.0            # signoff help drawn asks this for NBL.a
 NTAP_MIN_L = 0.78
 CMIM_MIN = 1.14
-PMOS_MIN_W = 0.15           # per finger
-PMOS_MIN_L = 0.13
-PMOS_CONTACTED = 0.3        # narrower fingers lose their contacts unless on a 10 nm grid
+MOS_MIN_W = 0.15            # per finger, both thin-oxide devices
+MOS_MIN_L = 0.13
+MOS_CONTACTED = 0.3         # narrower fingers lose their contacts unless on a 10 nm grid
 GRID = 0.005
 
 
@@ -121,19 +121,28 @@ def ntap1(layout, w, l):
     return _variant(layout, "ntap1", {"w": w, "l": l, "Calculate": "w,l,A"})
 
 
-def pmos(layout, w, l, ng=1):
-    """sg13_lv_pmos; w is the total width, shared equally by ng gates."""
+def _mos(layout, kind, w, l, ng):
     if isinstance(ng, bool) or not isinstance(ng, int) or ng < 1:
-        raise PCellError(f"pmos ng={ng!r} is not a whole number of gates")
+        raise PCellError(f"{kind} ng={ng!r} is not a whole number of gates")
     width, length = microns(w), microns(l)
     finger = width / ng
-    if finger < PMOS_MIN_W - 1e-9 or length < PMOS_MIN_L - 1e-9:
-        raise PCellError(f"pmos w={w} l={l} ng={ng} is under the {PMOS_MIN_W} x {PMOS_MIN_L} um minimum finger")
+    if finger < MOS_MIN_W - 1e-9 or length < MOS_MIN_L - 1e-9:
+        raise PCellError(f"{kind} w={w} l={l} ng={ng} is under the {MOS_MIN_W} x {MOS_MIN_L} um minimum finger")
     if _off_grid(finger) or _off_grid(length):
-        raise PCellError(f"pmos w={w} l={l} ng={ng} puts a finger off the 5 nm grid")
-    if finger < PMOS_CONTACTED - 1e-9 and _off_grid(finger, 2 * GRID):
-        raise PCellError(f"pmos w={w} ng={ng}: a finger under {PMOS_CONTACTED} um must be a multiple of 10 nm")
-    return _variant(layout, "pmos", {"w": w, "l": l, "ng": ng})
+        raise PCellError(f"{kind} w={w} l={l} ng={ng} puts a finger off the 5 nm grid")
+    if finger < MOS_CONTACTED - 1e-9 and _off_grid(finger, 2 * GRID):
+        raise PCellError(f"{kind} w={w} ng={ng}: a finger under {MOS_CONTACTED} um must be a multiple of 10 nm")
+    return _variant(layout, kind, {"w": w, "l": l, "ng": ng})
+
+
+def pmos(layout, w, l, ng=1):
+    """sg13_lv_pmos; w is the total width, shared equally by ng gates."""
+    return _mos(layout, "pmos", w, l, ng)
+
+
+def nmos(layout, w, l, ng=1):
+    """sg13_lv_nmos; w is the total width, shared equally by ng gates."""
+    return _mos(layout, "nmos", w, l, ng)
 
 
 def cap_cmim(layout, w, l):

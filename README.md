@@ -30,10 +30,10 @@ Each gate switches 100 µA, set by VRE = 0.25 V on an rppd emitter resistor of 2
 | jt_vtb_1 | VEE-traced buffer, the clock driver; Y follows A | A, AN (LCML); Y, YN (VTB levels); VCS, VMB (bias) | layout, schematic, LEF, Liberty at tt, ss and ff, timed Verilog |
 | jt_or3_1 | LCML 3-input OR/NOR | A, B, C; Y, YN | planned |
 | jt_cml2cmos_1 | CML-to-CMOS converter, CML side | A, AN; P, N | planned |
-| jt_cml2cmos_out_1 | CML-to-CMOS converter, CoreSite output cell | P, N; Y | planned |
+| jt_cml2cmos_out_1 | CML-to-CMOS converter, CoreSite output cell | P, N; Y (CMOS) | layout, schematic, LEF |
 | jt_cnt4_1 | tiled 4-bit counter | A, B, C; P0 to P3, N0 to N3 | planned |
 
-Every CML cell is a LEF CLASS BLOCK 11.34 µm high and a multiple of 0.48 µm wide, with VEE on Metal1 (y = 0 to 1.0 µm) and Metal5 (0 to 2.0 µm), VCC on Metal1 (10.34 to 11.34 µm) and Metal5 (9.34 to 11.34 µm), via stacks at most 10 µm apart, the VCS and VBB tracks on Metal3 at y = 1.47 and 9.87 µm, and the VMB track on Metal4 over VCS at y = 1.47 µm, all from edge to edge. Signal pins are on Metal2 on the 0.48 µm grid. doc/cells.rst describes each cell, doc/characterisation.rst how the Liberty is measured, and doc/views.rst the Liberty and Verilog writers.
+Every CML cell is a LEF CLASS BLOCK 11.34 µm high and a multiple of 0.48 µm wide, with VEE on Metal1 (y = 0 to 1.0 µm) and Metal5 (0 to 2.0 µm), VCC on Metal1 (10.34 to 11.34 µm) and Metal5 (9.34 to 11.34 µm), via stacks at most 10 µm apart, the VCS and VBB tracks on Metal3 at y = 1.47 and 9.87 µm, and the VMB track on Metal4 over VCS at y = 1.47 µm, all from edge to edge. Signal pins are on Metal2 on the 0.48 µm grid. jt_cml2cmos_out_1 is instead a LEF CLASS CORE cell on CoreSite, 3.78 µm high and 21 sites (10.08 µm, 38.1 µm²) wide, with VSS and VDD on Metal1 centred on its bottom and top edges as in sg13g2_stdcell. doc/cells.rst describes each cell, doc/characterisation.rst how the Liberty is measured, and doc/views.rst the Liberty and Verilog writers.
 
 | cell | width | area | npn13G2 pitch |
 |---|---|---|---|
