@@ -14,9 +14,12 @@ GENERATOR := $(wildcard python/jatrace/*.py python/jatrace/cells/*.py)
 LIBERTY := $(CORNERS:%=build/lib/jatrace_%.lib)
 VERILOG := $(LIBRARY_CELLS:%=build/verilog/%.v)
 
-.PHONY: all views extract liberty verilog deps test signoff check clean
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK := build/block/results/ihp-sg13g2/jatrace_block/base/6_final.gds
 
-all: views extract liberty verilog
+.PHONY: all views extract liberty verilog block deps test signoff check clean
+
+all: views extract liberty verilog block
 
 views: $(GDS)
 
@@ -45,6 +48,14 @@ reference = $(shell $(PYTHON) -c 'import sys, tomllib; print(*tomllib.load(open(
 
 build/verilog/%.v: verilog/src/%.v cells/%.toml build/lib/jatrace_tt.lib python/jatrace/verilog.py | deps
 	$(PYTHON) -m jatrace.verilog $* build/lib/jatrace_tt.lib $< $@ --point $(call reference,cells/$*.toml)
+
+# The routed block: four jt_cml2cmos_out_1 and a capture register of kit flip-flops, through
+# the flow in $(FLOW_HOME) with our views added.
+block: $(BLOCK)
+
+$(BLOCK): block/jatrace_block.v block/jatrace_block.sdc block/config.mk $(LIBERTY) build/gds/jt_cml2cmos_out_1.gds
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk JATRACE_ROOT=$(CURDIR) \
+		WORK_HOME=$(CURDIR)/build/block NUM_CORES=$(shell nproc)
 
 deps:
 	@$(PYTHON) -c "import pytest, liberty.parser" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest liberty-parser==0.0.29

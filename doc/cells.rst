@@ -380,7 +380,7 @@ device. The current covers VDD of 1.08 and 1.32 V, and the lowest collector is t
 that takes the current at VDD = 1.08 V. The corners are the kit's ``hbt`` and ``res``
 corners of the same name.
 
-======  ======  ======  ==============  ================  ===========  ====
+======  ======  ======  ==============  ================  ===========  ===========
 Corner  Temp    VCS     Current         Lowest collector  VCS - 0.4 V  Largest Vce
 ======  ======  ======  ==============  ================  ===========  ===========
 ff      -40 C   1.10 V  112.7-112.8 uA  0.798 V           0.70 V       1.07 V
@@ -435,23 +435,24 @@ the cell's own current are read at the end of a 4 ns hold in each state. A 1 GHz
 follows, and the delays (from the crossing of A and AN to Y at VDD/2) and the duty are
 taken on its eighth cycle.
 
-=======  ======  =====  =====  ===========  ========  ========  ========  =====
-Process  VDD     Temp   Y low  VDD - Y hi   Current   Rise      Fall      Duty
-=======  ======  =====  =====  ===========  ========  ========  ========  =====
-tt       1.20 V  25 C   0 mV   0.3 mV       31-33 uA  200 ps    174 ps    47 %
-tt       1.08 V  -40 C  0 mV   0 mV         18-21 uA  234 ps    199 ps    47 %
-tt       1.08 V  125 C  0.1 mV 0.6 mV       29-31 uA  202 ps    201 ps    50 %
-tt       1.32 V  -40 C  0 mV   0.4 mV       34-36 uA  195 ps    149 ps    45 %
-tt       1.32 V  125 C  0.3 mV 11.5 mV      51-52 uA  176 ps    164 ps    49 %
-ss       1.08 V  125 C  0 mV   0.1 mV       21-23 uA  252 ps    254 ps    50 %
-ss       1.08 V  -40 C  0 mV   0 mV         13-15 uA  291 ps    250 ps    46 %
-ss       1.32 V  -40 C  0 mV   0 mV         26-27 uA  234 ps    181 ps    45 %
-ss       1.32 V  125 C  0 mV   2.6 mV       38-39 uA  211 ps    202 ps    49 %
-ff       1.32 V  -40 C  0 mV   4.3 mV       48-49 uA  160 ps    122 ps    46 %
-ff       1.08 V  -40 C  0 mV   0 mV         27-30 uA  184 ps    159 ps    48 %
-ff       1.08 V  125 C  0.4 mV 3.2 mV       42-43 uA  162 ps    162 ps    50 %
-ff       1.32 V  125 C  1.7 mV 27 mV        69-74 uA  146 ps    135 ps    49 %
-=======  ======  =====  =====  ===========  ========  ========  ========  =====
+=======  ======  =====  ======  ===========  ========  ========  ========  =====
+Process  VDD     Temp   Y low   VDD - Y hi   Current   Rise      Fall      Duty
+=======  ======  =====  ======  ===========  ========  ========  ========  =====
+tt       1.20 V  25 C   0 mV    0.3 mV       31-33 uA  200 ps    174 ps    47 %
+tt       1.08 V  -40 C  0 mV    0 mV         18-21 uA  234 ps    199 ps    47 %
+tt       1.08 V  125 C  0.1 mV  0.6 mV       29-31 uA  202 ps    201 ps    50 %
+tt       1.32 V  -40 C  0 mV    0.4 mV       34-36 uA  195 ps    149 ps    45 %
+tt       1.32 V  125 C  0.3 mV  11.5 mV      51-52 uA  176 ps    164 ps    49 %
+ss       1.08 V  125 C  0 mV    0.1 mV       21-23 uA  252 ps    254 ps    50 %
+ss       1.08 V  -40 C  0 mV    0 mV         13-15 uA  291 ps    250 ps    46 %
+ss       1.32 V  -40 C  0 mV    0 mV         26-27 uA  234 ps    181 ps    45 %
+ss       1.32 V  125 C  0 mV    2.6 mV       38-39 uA  211 ps    202 ps    49 %
+ff       1.32 V  -40 C  0 mV    4.3 mV       48-49 uA  160 ps    122 ps    46 %
+ff       1.08 V  -40 C  0 mV    0 mV         27-30 uA  184 ps    159 ps    48 %
+ff       1.08 V  125 C  0.4 mV  3.2 mV       42-43 uA  162 ps    162 ps    50 %
+ff       1.32 V  125 C  1.7 mV  27 mV        69-74 uA  146 ps    135 ps    49 %
+=======  ======  =====  ======  ===========  ========  ========  ========  =====
+
 
 The first row of each process is the corner's own supply and temperature, where the
 delay, rate and duty rows are judged. The netlist that ``signoff extract`` writes gives 215,
