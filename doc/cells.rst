@@ -367,6 +367,31 @@ The joint ``cml2cmos`` bench, which runs both cells together, fails unless Y fol
 Each cell matching its own logic view is not enough, because two consistent inversions
 would give Y = NOT A, and the register would read 15 minus the count.
 
+The bench drives an extracted jt_vtb_1 at LCML levels, as the next slice's buffer is driven
+in the counter. Its Y and YN drive the extracted jt_cml2cmos_1, whose collectors reach the
+extracted jt_cml2cmos_out_1 through 20 fF of wire each, and Y carries 5 fF. jt_ref_1 biases
+all of it, VCC is the corner's ``vdd`` and VDD its ``vddl``. The static runs check that Y
+follows A and that the current sits in N while A is high, and the unit test
+``test_inverted_output_cell_fails`` gives it an output cell with P and N exchanged, which
+must fail. The delay runs from the input crossing to Y crossing VDD/2, the rate is the
+highest at which Y follows every edge of an 8-edge burst (six bisection steps), and the
+duty is that of Y at 1 GHz.
+
+======  ========  ==========  ==========  ======  ===========  ==========
+Corner  Y low     VDD - Y     Current     Delay   Rate         Duty
+                  high
+======  ========  ==========  ==========  ======  ===========  ==========
+tt      0-0.4 mV  0-14 mV     96-103 uA   295 ps  1.65 GHz     46.5-47.6 %
+ss      0 mV      0-3 mV      87-92 uA    385 ps  1.32 GHz     51.2-52.3 %
+ff      0-2.6 mV  0-30 mV     109-116 uA  240 ps  2.03 GHz     44.6-45.5 %
+======  ========  ==========  ==========  ======  ===========  ==========
+
+The levels and the current cover VCC of 1.8 and 2.1 V, VDD of 1.08 and 1.32 V and -40 and
+125 C, and were printed by ``signoff sim signoff/jatrace.toml cml2cmos --corner C``.
+``cml2cmos_delay`` misses its 300 ps at ss. While the output cell was sized, a bench of its
+own that drove it from an npn pair gave 274 ps at ss on its extracted netlist, so most of
+the 385 ps is in that cell.
+
 In jt_cml2cmos_1 the base of Q1 is A and its collector is N, and Q2 has AN and P, so
 P = A and N = NOT A in its Verilog model. signoff's logic check drives A and AN at VTB
 levels below the corner's ``vcs``, with 2.5 kOhm from the corner's ``vddl`` on P and on N
@@ -493,6 +518,14 @@ Block
 
 The routed block places jt_cnt4_1 as a fixed macro, four jt_cml2cmos_out_1 in a CMOS row
 and a 4-bit capture register of sg13g2_dfrbp_1 clocked by the CMOS READ strobe.
+
+Until jt_cnt4_1 exists, ``block/`` holds the CMOS part alone: P[3:0] and N[3:0] come from
+block pins, each pair into one jt_cml2cmos_out_1, whose Y is the D input of one
+sg13g2_dfrbp_1 clocked by READ and cleared by RESET_B. ``make block`` takes it through the
+flow in ``$FLOW_HOME`` with our LEF, Liberty and GDS added, into ``build/block/``, and
+signoff's ``routed`` check runs DRC and LVS on the result. The die is 150 um square with a
+110 um core, which the platform's power ring needs, so the cells fill only about 4 % of it
+(501 um2 by the flow's report).
 
 The READ constraint is measured, not assumed. A spec row times a hit on A, B or C to the
 D input of the capture register, through the longest carry (count 7 to 8, and 15 to 0)

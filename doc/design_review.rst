@@ -6,13 +6,14 @@ fixed in the plan without easing a requirement. Each row names the spec row, che
 test that covers the fix, and the last column says what covers it in the tree as it
 stands.
 
-jt_tff_1, jt_vtb_1, jt_ref_1, jt_or3_1 and jt_cml2cmos_1 are built, together with
-jt_tff_1_pair, two abutted flip-flops extracted with wire resistance as a trial. A full
+jt_tff_1, jt_vtb_1, jt_ref_1, jt_or3_1, jt_cml2cmos_1 and jt_cml2cmos_out_1 are built,
+together with jt_tff_1_pair, two abutted flip-flops extracted with wire resistance as a
+trial, and a routed block of the output cells and their capture register. A full
 ``signoff run signoff/jatrace.toml`` passes lock, drc, lvs, pex, lef, original, logic,
-liberty, arcs, rebuilt and faults on these cells, with Liberty of jt_tff_1, jt_vtb_1 and
-jt_or3_1 at tt, ss and ff. jt_ref_1 drives VCS, VBB and the shared mirror bias VMB, and
-the benches ``ref``, ``vtb``, ``tff``, ``or3`` and ``supply`` (``doc/supply.rst``) take
-their bias from it. Everything marked "planned" or "not built yet" comes later.
+liberty, arcs, rebuilt, abutment, routed and faults, with Liberty of jt_tff_1, jt_vtb_1,
+jt_or3_1 and jt_cml2cmos_out_1 at tt, ss and ff. jt_ref_1 drives VCS, VBB and the shared mirror bias VMB, and
+the benches ``ref``, ``vtb``, ``tff``, ``or3``, ``cml2cmos`` and ``supply``
+(``doc/supply.rst``) take their bias from it. Everything marked "planned" or "not built yet" comes later.
 
 First review
 ------------
@@ -45,7 +46,8 @@ First review
        which stacks one Vbe over VRE.
      - ``cml2cmos_*`` at VCC 1.8 and 2.1 V, VDD 1.08 and 1.32 V, -40 and 125 C;
        ``cnt4_vs_min`` read through P and N
-     - Planned, with the converter pair.
+     - Partly. The cml2cmos rows pass at VCC 1.8 and 2.1 V, VDD 1.08 and 1.32 V, -40
+       and 125 C, except ``cml2cmos_delay`` at ss. ``cnt4_vs_min`` waits for jt_cnt4_1.
    * - 3
      - A VTB slope of 0.95 or a VCS slope of 0.9 moves the clock high level by 20 to
        40 mV over the supply range, 10 to 20 % of the switching current, while every row
@@ -260,7 +262,7 @@ built yet, so none is covered by a run today. The rule each one needs is written
        logic view while Y = NOT A, and the register reads 15 minus the count.
      - Converter pair: A high steers the current into N, P stays at VDD and Y is high.
        The joint ``cml2cmos`` bench fails unless Y follows A.
-     - Not built yet (the converter pair).
+     - Covered. The ``cml2cmos`` bench fails unless Y follows A, and ``test_inverted_output_cell_fails`` shows it.
    * - 4
      - The rail-drop row does not say where ground enters the counter. Fed from one end at
        125 C, the reference in the middle sits 42 mV above the slice at the fed end,
@@ -369,7 +371,7 @@ First round
      - moderate
      - The table now reads VCS - 0.4 V plus the load drop.
      - ``cml2cmos_*`` at VDD 1.08 V
-     - Not built yet (the converter pair).
+     - Covered. ``cml2cmos_current`` and the levels pass at VDD 1.08 V (87 to 116 uA).
    * - R7
      - With feed points at every slice, Metal1 alone lifts a slice by only about 6 mV,
        so a test that removes Metal5 stays under the 10 mV limit and passes.

@@ -49,14 +49,15 @@ A bit of the counter is a flip-flop, a VTB and a converter pair, plus a quarter 
 
 ## Build and check
 
-    make          # layouts, LEF, extracted netlists, Liberty and Verilog in build/
+    make          # layouts, LEF, extracted netlists, Liberty, Verilog and the routed block in build/
     make check    # unit tests, then signoff run signoff/jatrace.toml
 
-The project needs the IHP SG13G2 kit in $PDK_ROOT, KLayout with its Python module ($PYTHON_EXE), ngspice, Magic, Netgen and the `signoff` command, which is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is a row of signoff/pending, the list of what is not built or not met yet, which every run prints. `.ci/run` installs the packages that the build uses and then runs both commands.
+The project needs the IHP SG13G2 kit in $PDK_ROOT, KLayout with its Python module ($PYTHON_EXE), ngspice, Magic, Netgen, OpenROAD-flow-scripts in $FLOW_HOME (for the routed block in block/) and the `signoff` command, which is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is a row of signoff/pending, the list of what is not built or not met yet, which every run prints. `.ci/run` installs the packages that the build uses and then runs both commands.
 
 | folder | contents |
 |---|---|
 | cells/ | schematics, written apart from the layouts |
+| block/ | the routed block: structural Verilog, constraints and flow configuration |
 | python/jatrace/ | layout generators, LEF, Liberty and Verilog writers, bench helpers |
 | lef/, lib/, verilog/ | committed views (generated), compared with the rebuilt ones by signoff |
 | verilog/src/ | behavioural models, to which the Verilog writer adds Liberty delays |
