@@ -1,11 +1,11 @@
 import importlib.util
 import math
-import os
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from support import typical_header
 from jatrace import bench
 from jatrace.bench import BenchError
 
@@ -553,11 +553,7 @@ def test_rail_sensitivity_against_a_closed_form(tmp_path):
     and the flip-flop's VRE of 0.25 V with it. A millivolt of local VCC sag lowers VOH by 1 mV
     and leaves I2 alone, because VMB is set against the reference's rails.
     """
-    models = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "models")
-    header = tmp_path / "header.spice"
-    header.write_text("\n".join([*(f".lib {models / name} {section}" for name, section in (
-        ("cornerHBT.lib", "hbt_typ"), ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"),
-        ("cornerMOSlv.lib", "mos_tt"))), ".temp 25", ".param vdd=2.0", ".param vcs=1.04", ""]))
+    header = typical_header(tmp_path / "header.spice", vdd=2.0, vcs=1.04)
     netlist = tmp_path / "cells.spice"
     netlist.write_text("".join((ROOT / "cells" / f"{name}.spice").read_text() for name in ("jt_vtb_1", "jt_ref_1", "jt_tff_1")))
     corner = {"dir": str(tmp_path / "run"), "header": str(header), "netlist": str(netlist), "corner": "tt",

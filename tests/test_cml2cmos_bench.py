@@ -1,20 +1,11 @@
-import importlib.util
-import os
-from pathlib import Path
-
 import pytest
 
+from support import ROOT, load, typical_header
 from jatrace.bench import BenchError
-
-ROOT = Path(__file__).resolve().parents[1]
-MODELS = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "models")
 
 
 def bench_module():
-    spec = importlib.util.spec_from_file_location("cml2cmos_bench", ROOT / "benches" / "cml2cmos.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load("cml2cmos")
 
 
 def test_cml2cmos_needs_signoff_settings(monkeypatch):
@@ -27,10 +18,7 @@ def test_cml2cmos_needs_signoff_settings(monkeypatch):
 
 def corner_on(tmp_path, inverted):
     """The four schematics at tt and 25 C; with inverted, the output cell takes P and N the wrong way round."""
-    header = tmp_path / "header.spice"
-    header.write_text("\n".join([*(f".lib {MODELS / name} {section}" for name, section in (
-        ("cornerHBT.lib", "hbt_typ"), ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"),
-        ("cornerMOSlv.lib", "mos_tt"))), ".temp 25", ".param vdd=2.0", ".param vddl=1.2", ".param vcs=1.04", ""]))
+    header = typical_header(tmp_path / "header.spice", vdd=2.0, vddl=1.2, vcs=1.04)
     out = (ROOT / "cells" / "jt_cml2cmos_out_1.spice").read_text()
     if inverted:
         out = out.replace(".subckt jt_cml2cmos_out_1 P N Y", ".subckt jt_cml2cmos_out_1 N P Y")

@@ -1,20 +1,11 @@
-import importlib.util
-import os
-from pathlib import Path
-
 import pytest
 
+from support import ROOT, load, typical_header
 from jatrace.bench import BenchError
-
-ROOT = Path(__file__).resolve().parents[1]
-MODELS = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "models")
 
 
 def or3_module():
-    spec = importlib.util.spec_from_file_location("or3_bench", ROOT / "benches" / "or3.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load("or3")
 
 
 def test_or3_needs_signoff_settings(monkeypatch):
@@ -26,10 +17,7 @@ def test_or3_needs_signoff_settings(monkeypatch):
 
 def corner_on(tmp_path, swapped):
     """The schematics at tt and 25 C; with swapped, Y and YN of the gate trade places."""
-    header = tmp_path / "header.spice"
-    header.write_text("\n".join([*(f".lib {MODELS / name} {section}" for name, section in (
-        ("cornerHBT.lib", "hbt_typ"), ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"),
-        ("cornerMOSlv.lib", "mos_tt"))), ".temp 25", ".param vdd=2.0", ".param vcs=1.04", ""]))
+    header = typical_header(tmp_path / "header.spice", vdd=2.0, vcs=1.04)
     gate = (ROOT / "cells" / "jt_or3_1.spice").read_text()
     if swapped:
         gate = gate.replace(".subckt jt_or3_1 A B C Y YN", ".subckt jt_or3_1 A B C YN Y")

@@ -1,8 +1,8 @@
-import importlib.util
 from pathlib import Path
 
 import pytest
 
+from support import load, typical_header
 from jatrace import bench
 from jatrace.bench import BenchError
 
@@ -11,10 +11,7 @@ CASES = Path(__file__).parent / "cases"
 
 
 def ref_module():
-    spec = importlib.util.spec_from_file_location("ref_bench", ROOT / "benches" / "ref.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load("ref")
 
 
 # SETTINGS
@@ -88,11 +85,7 @@ re7 e7 VEE 20k
 
 
 def test_levels_match_the_stand_in(tmp_path, monkeypatch):
-    models = Path("/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models")
-    header = tmp_path / "header.spice"
-    header.write_text("\n".join([f".lib {models}/cornerHBT.lib hbt_typ", f".lib {models}/cornerRES.lib res_typ",
-                                 f".lib {models}/cornerMOSlv.lib mos_tt", ".temp 25", ".param vdd=2.0",
-                                 ".param vcs=1.04", ""]))
+    header = typical_header(tmp_path / "header.spice", vdd=2.0, vcs=1.04)
     netlist = tmp_path / "cells.spice"
     netlist.write_text(STAND_IN)
     ref = ref_module()
