@@ -1,11 +1,10 @@
-import importlib.util
 import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from support import typical_header
+from support import load, typical_header
 from jatrace import bench
 from jatrace.bench import BenchError
 
@@ -469,10 +468,7 @@ def test_run_holds_ngspice_to_one_thread(tmp_path):
 
 # TFF BENCH
 def tff_module():
-    spec = importlib.util.spec_from_file_location("tff_bench", ROOT / "benches" / "tff.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load("tff")
 
 
 def test_tff_needs_signoff_settings(monkeypatch):
@@ -489,10 +485,7 @@ def test_tff_stand_in_clock_fits_the_search():
 
 # VTB BENCH
 def vtb_module():
-    spec = importlib.util.spec_from_file_location("vtb_bench", ROOT / "benches" / "vtb.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load("vtb")
 
 
 def test_vtb_needs_signoff_settings(monkeypatch):
