@@ -349,36 +349,33 @@ def _check_x(cell, net, x):
         raise RowError(f"{cell.name}: the way of {net} to its track at x {x} is off the grid or leaves the cell")
 
 
-def track_spur(cell, net, x, trunks, spans):
-    """Via3 on the Metal3 trunk of `net` at x and a Metal4 spur from it onto the net's Metal4 track."""
+def _track_level(cell, net, x, layer, trunks, spans):
+    """The track of `net` on `layer` and the level of its trunk, checked, with the trunk's span taken to x."""
     track = tech.TRACKS.get(net)
-    if track is None or track.layer != "Metal4":
-        raise RowError(f"{cell.name}: {net} has no Metal4 track")
+    if track is None or track.layer != layer:
+        raise RowError(f"{cell.name}: {net} has no {layer} track")
     _check_x(cell, net, x)
     level = trunks[net]
     _check_level(cell, net, level)
-
-    cell.via("Metal3", x, level)
-    cell.vwire("Metal4", x, level, track.centre)
     low, high = spans[net]
     spans[net] = (min(low, x), max(high, x))
+    return track, level
+
+
+def track_spur(cell, net, x, trunks, spans):
+    """Via3 on the Metal3 trunk of `net` at x and a Metal4 spur from it onto the net's Metal4 track."""
+    track, level = _track_level(cell, net, x, "Metal4", trunks, spans)
+    cell.via("Metal3", x, level)
+    cell.vwire("Metal4", x, level, track.centre)
 
 
 def track_link(cell, net, x, trunks, spans):
     """Via2 on the Metal3 trunk of `net` at x and a Metal2 link from it down or up to the
     net's Metal3 track, with Via2 on the track. The Metal2 at x must be free between them."""
-    track = tech.TRACKS.get(net)
-    if track is None or track.layer != "Metal3":
-        raise RowError(f"{cell.name}: {net} has no Metal3 track")
-    _check_x(cell, net, x)
-    level = trunks[net]
-    _check_level(cell, net, level)
-
+    track, level = _track_level(cell, net, x, "Metal3", trunks, spans)
     cell.via("Metal2", x, level)
     cell.vwire("Metal2", x, level, track.centre)
     cell.via("Metal2", x, track.centre)
-    low, high = spans[net]
-    spans[net] = (min(low, x), max(high, x))
 
 
 # SPEED-UP CAPACITORS
