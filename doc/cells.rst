@@ -40,6 +40,10 @@ node above the off clock transistor near its on level, to keep its Vce under BVc
 rhigh of about 24 kOhm rather than a few kOhm of rppd, because its current is taken from
 the hold pair of a holding latch and costs about 6 mV of held swing per microampere.
 
+CLK and CLKN need 20 to 80 % edges within 240 ps, the largest input transition of the
+Liberty. A much slower clock edge leaves both latches partly transparent, and the cell can
+then toggle more than once.
+
 The cell has twelve npn13G2 and is 83.52 um wide (947.12 um2). Its current follows the
 clock high level, so it is characterised with the clock at the corner's ``vcs``. The row
 places the two clock pairs at the ends and the upper pairs of both latches around the
@@ -534,14 +538,25 @@ Metal2 to Metal4, around every shape of the cells, and never on the tracks. Long
 on Metal4, which the cells leave almost free. The clock pair of V2 crosses jt_ref_1 and is
 the longest, at 168 and 121 um.
 
-============  =========  ====================================================
-Pin           Layer      Place
-============  =========  ====================================================
-A, B, C       Metal2     left edge, y = 2.4, 8.64 and 9.12 um
-P0 to P3      Metal2     top edge, above the P pin of xc0 to xc3
-N0 to N3      Metal2     top edge, above the N pin of xc0 to xc3
-VCC, VEE      TopMetal1  feed pads on the VCC and VEE rails
-============  =========  ====================================================
+============  =========  ========================================  ==============================================
+Pin           Layer      Place                                     Signal
+============  =========  ========================================  ==============================================
+A, B, C       Metal2     left edge, y = 2.4, 8.64 and 9.12 um      LCML hits, at least 167 ps wide at 50 %, with
+                                                                   20 to 80 % edges within 240 ps
+P0 to P3      Metal2     top edge, above the P pin of xc0 to xc3   collector currents to jt_cml2cmos_out_1
+N0 to N3      Metal2     top edge, above the N pin of xc0 to xc3   collector currents to jt_cml2cmos_out_1
+VCC, VEE      TopMetal1  feed pads on the VCC and VEE rails        supply
+============  =========  ========================================  ==============================================
+
+The hit width is that of the 3.0 GHz ``cnt4_rate`` bursts, and the edge limit is the
+largest input transition of the Liberty. A narrower hit can be lost after idle, because
+V0's clock then does not reach its full amplitude. A hit with much slower edges can make
+T[0] toggle on both edges, so a slow signal must be squared up before it reaches the
+counter.
+
+The counter has no reset and powers up at an arbitrary count. A reader therefore takes a
+baseline count before the first hit and works with differences. The Verilog model starts
+at 0, which the silicon does not.
 
 VCC and VEE enter only at the feed points, at both ends and at every slice boundary,
 including both sides of the reference: x = 2.31, 94.56, 247.68, 403.2, 493.92, 649.44

@@ -271,6 +271,11 @@ Found while building
        breakdown table does not list it.
      - None needed now. ``vce_max`` reads every npn13G2 of the counter, this one included.
      - ``vce_max``
+   * - B13
+     - No hit width, edge limit or power-up count was documented. 125 ps hits were lost
+       after idle, and slow edges toggled T[0] twice per hit.
+     - Stated in the pin tables and doc/cells.rst.
+     - Documents only, no bench.
 
 Second review
 -------------

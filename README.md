@@ -31,7 +31,9 @@ Each gate switches 100 µA, set by VRE = 0.25 V on an rppd emitter resistor of 2
 | jt_or3_1 | LCML 3-input OR/NOR | A, B, C (LCML against VBB); Y, YN (LCML); VBB, VCS (bias) | layout, schematic, LEF, Liberty at tt, ss and ff, timed Verilog |
 | jt_cml2cmos_1 | CML-to-CMOS converter, CML side | A, AN (VTB levels); P, N (currents) | layout, schematic, LEF, untimed Verilog |
 | jt_cml2cmos_out_1 | CML-to-CMOS converter, CoreSite output cell | P, N; Y (CMOS) | layout, schematic, LEF, Liberty at tt, ss and ff, timed Verilog |
-| jt_cnt4_1 | tiled 4-bit ripple counter of the cells above, with its own jt_ref_1 | A, B, C (LCML hits); P0 to P3, N0 to N3 (currents) | layout, generated schematic, LEF, untimed Verilog, benches of its sequence, rate, supply, Vce and rail drop |
+| jt_cnt4_1 | tiled 4-bit ripple counter of the cells above, with its own jt_ref_1 | A, B, C (LCML hits, at least 167 ps wide at 50 %, 20 to 80 % edges within 240 ps); P0 to P3, N0 to N3 (currents) | layout, generated schematic, LEF, untimed Verilog, benches of its sequence, rate, supply, Vce and rail drop |
+
+A hit narrower than the 167 ps hits of the 3.0 GHz `cnt4_rate` bursts can be lost after idle, and a hit with much slower edges can make T[0] toggle on both of them, so a slow signal must be squared up before it reaches the counter.
 
 Every CML cell is a LEF CLASS BLOCK 11.34 µm high and a multiple of 0.48 µm wide, with VEE on Metal1 (y = 0 to 1.0 µm) and Metal5 (0 to 2.0 µm), VCC on Metal1 (10.34 to 11.34 µm) and Metal5 (9.34 to 11.34 µm), via stacks at most 10 µm apart, the VCS and VBB tracks on Metal3 at y = 1.47 and 9.87 µm, and the VMB track on Metal4 over VCS at y = 1.47 µm, all from edge to edge. Signal pins are on Metal2 on the 0.48 µm grid. jt_cml2cmos_out_1 is instead a LEF CLASS CORE cell on CoreSite, 3.78 µm high and 21 sites (10.08 µm, 38.1 µm²) wide, with VSS and VDD on Metal1 centred on its bottom and top edges as in sg13g2_stdcell. doc/cells.rst describes each cell, doc/characterisation.rst how the Liberty is measured, and doc/views.rst the Liberty and Verilog writers.
 

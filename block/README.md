@@ -4,12 +4,14 @@ The block puts the counter jt_cnt4_1 in front of a capture register, as a user o
 
 | pin | direction | use |
 |---|---|---|
-| A, B, C | input | LCML hits into the counter, never buffered |
+| A, B, C | input | LCML hits into the counter, never buffered, each at least 167 ps wide at 50 % with 20 to 80 % edges within 240 ps |
 | READ | input | capture strobe, after the last hit has settled |
-| COUNT[3:0] | output | captured count |
+| COUNT[3:0] | output | captured count, arbitrary after power-up |
 | VDD | supply | 1.2 V for the CMOS rows |
 | VCC | supply | about 2.0 V for the counter |
 | VSS | supply | common ground, joined to the counter's VEE |
+
+The hit width is that of the 3.0 GHz `cnt4_rate` bursts, and the edge limit is the largest input transition of our Liberty. A narrower hit can be lost after idle, and a hit with much slower edges can make T[0] toggle on both edges, so a slow signal must be squared up before it reaches A, B or C. The counter has no reset and powers up at an arbitrary count, so the reader takes a baseline COUNT before the first hit and works with differences. The Verilog model of jt_cnt4_1 starts at 0, which the silicon does not.
 
 ## Floorplan
 
